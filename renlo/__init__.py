@@ -1,0 +1,1 @@
+# Renlo analysis package

@@ -1,0 +1,699 @@
+# Nodal small-signal model of the loop
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from renlo.margins import MarginError, tian_return_ratio, worst_margins
+
+ROOT = Path(__file__).absolute().parents[1]
+LOADS = ("50u", "1m", "10m")
+WORKERS = 2
+
+# Same points as the loop bench's "ac dec 20 10 1g"
+FREQ = np.logspace(1, 9, 161)
+
+# Devices read from the operating point, with their path below the regulator and their kit model
+DEVICES = {
+    "m1": ("xcore.xota.xm1", "nfet_05v0_nvt"),
+    "m2": ("xcore.xota.xm2", "nfet_05v0_nvt"),
+    "mt": ("xcore.xota.xmt", "nfet_g5v0d10v5"),
+    "m3": ("xcore.xota.xm3", "pfet_g5v0d10v5"),
+    "m4": ("xcore.xota.xm4", "pfet_g5v0d10v5"),
+    "m3c": ("xcore.xota.xm3c", "pfet_g5v0d10v5"),
+    "m4c": ("xcore.xota.xm4c", "pfet_g5v0d10v5"),
+    "m7": ("xcore.xgain2.xm7", "pfet_g5v0d10v5"),
+    "m8": ("xcore.xgain2.xm8", "nfet_g5v0d10v5"),
+    "m9": ("xcore.xgain2.xm9", "nfet_g5v0d10v5"),
+    "m10": ("xcore.xgain2.xm10", "pfet_g5v0d10v5"),
+    "mfix": ("xcore.xgain2.xmfix", "pfet_g5v0d10v5"),
+    "mpb": ("xcore.xgain2.xmpb", "pfet_g5v0d10v5"),
+    "mnb": ("xcore.xgain2.xmnb", "nfet_g5v0d10v5"),
+    "mi0": ("xcore.xcomp.xmi0", "pfet_g5v0d10v5"),
+    "mrazc": ("xcore.xcomp.xmrazc", "pfet_g5v0d10v5"),
+    "msen": ("xcore.xcomp.xmsen", "pfet_g5v0d10v5"),
+    "mp": ("xpass.xmp", "pfet_g5v0d10v5"),
+}
+PARAMETERS = ("gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs",
+              "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb",
+              "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb")
+
+# Nets of renlo_comp that the MIM capacitors join, and the model's name for each group.
+# The R_AZC gate filter is left out, since the model holds GF at AC ground.
+MIM_GROUPS = {frozenset(("VSNS", "V1")): "cm", frozenset(("CQ", "VSS")): "cq", frozenset(("GF", "VSS")): None}
+
+# Nets of the top level and of renlo_divider that are model nodes. Other top-level nets are AC ground.
+TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG"}
+DIVIDER_PORTS = ["VSNS", "FB", "VSS"]
+
+
+class NodalError(Exception):
+    pass
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# Network of conductances, capacitances and transconductances, ground is None
+
+@dataclass
+class Element:
+    kind: str
+    nodes: tuple
+    value: float
+    label: str
+    group: str = ""
+
+
+@dataclass
+class Network:
+    elements: list = field(default_factory=list)
+
+    def _add(self, kind, nodes, value, label, group):
+        value = float(value)
+        if not np.isfinite(value):
+            raise NodalError(f"{label}: value {value} is not finite")
+        if all(node is None for node in nodes[:2]) or (len(nodes) == 4 and nodes[2] is None and nodes[3] is None):
+            return
+        self.elements.append(Element(kind, tuple(nodes), value, label, group))
+
+    def conductance(self, a, b, value, label, group=""):
+        self._add("g", (a, b), value, label, group)
+
+    def capacitance(self, a, b, value, label, group=""):
+        self._add("c", (a, b), value, label, group)
+
+    # Current value * (v(plus) - v(minus)) leaves node out_of and enters node into
+    def transconductance(self, out_of, into, plus, minus, value, label, group=""):
+        self._add("gm", (out_of, into, plus, minus), value, label, group)
+
+    # Charge value * d(v(plus) - v(minus))/dt leaves node out_of and enters node into
+    def transcapacitance(self, out_of, into, plus, minus, value, label, group=""):
+        self._add("cx", (out_of, into, plus, minus), value, label, group)
+
+    def without(self, group):
+        return Network([element for element in self.elements if element.group != group])
+
+    def nodes(self):
+        names = []
+        for element in self.elements:
+            for node in element.nodes:
+                if node is not None and node not in names:
+                    names.append(node)
+        return names
+
+    def matrices(self):
+        names = self.nodes()
+        index = {name: k for k, name in enumerate(names)}
+        conductance = np.zeros((len(names), len(names)))
+        capacitance = np.zeros((len(names), len(names)))
+
+        def stamp(matrix, rows, columns, value):
+            for row, row_sign in rows:
+                for column, column_sign in columns:
+                    if row is not None and column is not None:
+                        matrix[index[row], index[column]] += row_sign * column_sign * value
+
+        for element in self.elements:
+            if element.kind in ("gm", "cx"):
+                out_of, into, plus, minus = element.nodes
+                matrix = conductance if element.kind == "gm" else capacitance
+                stamp(matrix, ((out_of, 1), (into, -1)), ((plus, 1), (minus, -1)), element.value)
+            else:
+                a, b = element.nodes
+                matrix = conductance if element.kind == "g" else capacitance
+                stamp(matrix, ((a, 1), (b, -1)), ((a, 1), (b, -1)), element.value)
+        return names, conductance, capacitance
+
+    # Break the network with a series source from pin to load and solve both Tian runs
+    def return_ratio(self, freq, pin, load):
+        names, conductance, capacitance = self.matrices()
+        for node in (pin, load):
+            if node not in names:
+                raise NodalError(f"the probe node {node} is not in the network")
+        size = len(names)
+        p, q = names.index(pin), names.index(load)
+
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        system = np.zeros((len(s), size + 1, size + 1), dtype=complex)
+        system[:, :size, :size] = conductance + s[:, None, None] * capacitance
+        system[:, p, size] = system[:, size, p] = 1
+        system[:, q, size] = system[:, size, q] = -1
+
+        # Put 1 V across the probe in run 1 and drive 1 A into pin in run 2
+        drive = np.zeros((len(s), size + 1, 2), dtype=complex)
+        drive[:, size, 0] = 1
+        drive[:, p, 1] = 1
+        try:
+            solution = np.linalg.solve(system, drive)
+        except np.linalg.LinAlgError:
+            raise NodalError("the nodal matrix is singular, so some node has no path to ground") from None
+        voltage_run, current_run = solution[..., 0], solution[..., 1]
+        return tian_return_ratio(voltage_run[:, p], voltage_run[:, q], voltage_run[:, size],
+                                 current_run[:, p], current_run[:, size])
+
+
+# Small-signal MOS
+
+TERMINALS = "gdsb"
+
+
+@dataclass
+class Mos:
+    name: str
+    gm: float
+    gds: float
+    gmbs: float
+    overlap: dict
+    junction: dict
+    intrinsic: dict
+
+    @classmethod
+    def from_op(cls, name, values):
+        def value(parameter):
+            key = (name, parameter)
+            if key not in values:
+                raise NodalError(f"the operating point has no {parameter} for {name}")
+            return values[key]
+
+        return cls(name=name, gm=value("gm"), gds=value("gds"), gmbs=value("gmbs"),
+                   overlap={pair: value(f"c{pair}o") for pair in ("gs", "gd", "gb")},
+                   junction={pair: value(f"capb{pair[0]}") for pair in ("db", "sb")},
+                   intrinsic={(i, j): value(f"c{i}{j}") for i in TERMINALS for j in TERMINALS})
+
+    # Two-terminal capacitance between a pair, for the macro elements of stage 1.
+    # ngspice reports BSIM4's intrinsic terms as dQi/dVj, so a branch is the overlap less that term.
+    def branch(self, pair):
+        first, second = pair
+        if pair in self.junction:
+            return self.junction[pair]
+        return self.overlap[pair] - self.intrinsic[(first, second)]
+
+    # Stamp the intrinsic charge derivatives as a full matrix, not as branches. In saturation the pass
+    # device's dQd/dVg is tens of times its dQg/dVd, and reciprocal branches read the gain margin 1 to 2 dB high.
+    def stamp(self, network, drain, gate, source, body, group=""):
+        node = dict(zip(TERMINALS, (gate, drain, source, body)))
+        network.transconductance(drain, source, gate, source, self.gm, f"{self.name} gm", group)
+        network.conductance(drain, source, self.gds, f"{self.name} gds", group)
+        network.transconductance(drain, source, body, source, self.gmbs, f"{self.name} gmbs", group)
+        for pair, value in self.overlap.items():
+            network.capacitance(node[pair[0]], node[pair[1]], value, f"{self.name} C{pair} overlap", group)
+        for pair, value in self.junction.items():
+            network.capacitance(node[pair[0]], node[pair[1]], value, f"{self.name} C{pair} junction", group)
+        for (first, second), value in self.intrinsic.items():
+            network.transcapacitance(node[first], None, node[second], None, value,
+                                     f"{self.name} dQ{first}/dV{second}", group)
+
+
+# Operating point values
+
+@dataclass
+class Resistor:
+    path: str
+    ends: tuple
+    label: str
+    resistance: float = 0.0
+    end_capacitance: tuple = (0.0, 0.0)
+
+
+@dataclass
+class OperatingPoint:
+    devices: dict
+    cm: float
+    cq: float
+    load_capacitance: float
+    wires: dict
+    resistors: list
+    supply_resistance: float
+    vout: float
+
+
+def require(values, key, what):
+    if key not in values:
+        raise NodalError(f"the operating point has no {what} ({key})")
+    return values[key]
+
+
+def operating_point(values, top):
+    devices = {name: Mos.from_op(name, values) for name in DEVICES}
+
+    groups = {"cm": 0.0, "cq": 0.0}
+    for name, group in top.mims:
+        groups[group] += require(values, ("mim", name), f"capacitance of {name}")
+    for group, total in groups.items():
+        if total <= 0:
+            raise NodalError(f"no {group} capacitor was found in renlo_comp")
+
+    wires = {}
+    for name, node in top.wires:
+        wires[node] = wires.get(node, 0.0) + require(values, ("wire", name), f"wire load {name}")
+
+    resistors = []
+    for unit in top.resistors:
+        resistance = sum(require(values, (unit.path, part), f"{part} of {unit.path}") for part in ("rhead", "rbody"))
+        if resistance <= 0:
+            raise NodalError(f"{unit.path}: resistance {resistance:.4g} ohm")
+        ends = tuple(require(values, (unit.path, end), f"{end} capacitance of {unit.path}") for end in ("xc0", "xc1"))
+        resistors.append(Resistor(unit.path, unit.ends, unit.label, resistance, ends))
+
+    return OperatingPoint(devices=devices, cm=groups["cm"], cq=groups["cq"],
+                          load_capacitance=require(values, ("load", "c"), "load capacitance"),
+                          wires=wires, resistors=resistors,
+                          supply_resistance=require(values, ("supply", "r"), "supply resistance"),
+                          vout=require(values, ("node", "load"), "output voltage"))
+
+
+# Nodal network of the loop
+
+def build_network(op):
+    d = op.devices
+    network = Network()
+    m1, m2, mt = d["m1"], d["m2"], d["mt"]
+
+    # Split the pair's current with the tail moving as a source follower of FB
+    follower = m1.gm + m1.gmbs + m2.gm + m2.gmbs + mt.gds
+    tail_gain = m1.gm / follower
+    network.transconductance("X", None, "FB", None, m1.gm * (1 - (m1.gm + m1.gmbs) / follower), "M1 pair half")
+    network.transconductance("V1", None, "FB", None, -(m2.gm + m2.gmbs) * tail_gain, "M2 pair half")
+    network.capacitance("FB", None, m1.branch("gs") * (1 - tail_gain), "M1 Cgs against the tail")
+    network.capacitance("FB", None, m1.branch("gb"), "M1 Cgb")
+    network.capacitance("FB", "X", m1.branch("gd"), "M1 Cgd")
+    network.capacitance("X", None, m1.branch("db"), "M1 Cdb")
+    network.conductance("X", None, m1.gds, "M1 gds")
+
+    # Mirror M3 to M4 through the cascodes, sources on VIN.
+    # A cascode's source node, 1/(gm + gmbs + gds) to AC ground, degenerates the mirror device under it.
+    # The cut in gm is small in saturation and grows to tens of percent near triode.
+    m3, m4, m3c, m4c = d["m3"], d["m4"], d["m3c"], d["m4c"]
+    source3 = m3c.gm + m3c.gmbs + m3c.gds
+    source4 = m4c.gm + m4c.gmbs + m4c.gds
+    network.conductance("X", "VIN", (m3.gm + m3.gds * m3c.gds / source3) / (1 + m3.gds / source3), "M3 diode")
+    network.transconductance("V1", "VIN", "X", "VIN", m4.gm / (1 + m4.gds / source4), "M4 mirror")
+    for device in (m3, m4):
+        gate = device.branch("gs") + device.branch("gb") + device.branch("gd")
+        network.capacitance("X", "VIN", gate, f"{device.name} gate")
+    network.capacitance("X", "VIN", m3c.branch("db"), "M3C Cdb")
+    network.capacitance("X", None, m3c.branch("gd"), "M3C Cgd")
+
+    # Add stage 1's output conductance, M2's and the cascoded M4's
+    network.conductance("V1", None, m2.gds, "M2 gds")
+    network.conductance("V1", "VIN", m4.gds * m4c.gds / (source4 + m4.gds), "M4 cascoded gds")
+    network.capacitance("V1", None, m2.branch("db") + m2.branch("gd"), "M2 drain")
+    network.capacitance("V1", "VIN", m4c.branch("db"), "M4C Cdb")
+    network.capacitance("V1", None, m4c.branch("gd"), "M4C Cgd")
+
+    # Stamp stage 2, M7 into the M8 diode and M9 into VG
+    d["m7"].stamp(network, "N8", "V1", "VIN", "VIN")
+    d["m8"].stamp(network, "N8", "N8", None, None)
+    d["m9"].stamp(network, "VG", "N8", None, None)
+
+    # Load VG with the replica diode M10 and the fixed source MFIX.
+    # MFIX's gate PB is a node of its own. MFIX's Cgd carries a few percent of VG onto PB and MFIX returns
+    # it to VG as a leading conductance, which moves the margin at 50 uA by about a degree.
+    d["m10"].stamp(network, "VG", "VG", "VIN", "VIN")
+    d["mfix"].stamp(network, "VG", "PB", "VIN", "VIN")
+    d["mpb"].stamp(network, "PB", "PB", "VIN", "VIN")
+    d["mnb"].stamp(network, "PB", None, None, None)
+    d["mi0"].stamp(network, None, "PB", "VIN", "VIN")
+
+    # Stamp the pass device and the load-current sense copy on VG
+    d["mp"].stamp(network, "PIN", "VG", "VIN", "VIN")
+    d["msen"].stamp(network, None, "VG", "VIN", "VIN")
+
+    # Add Cm from VSNS to V1, and R_AZC with Cq to VSS
+    network.capacitance("LOAD", "V1", op.cm, "Cm")
+    d["mrazc"].stamp(network, "CQ", None, "V1", "V1", group="cq")
+    network.capacitance("CQ", None, op.cq, "Cq", group="cq")
+
+    # Add the link, the divider units with their poly capacitance, the wire loads and the load capacitor
+    for unit in op.resistors:
+        (r0, r1, body), (c0, c1) = unit.ends, unit.end_capacitance
+        network.conductance(r0, r1, 1 / unit.resistance, unit.label)
+        network.capacitance(r0, body, c0, f"{unit.label} poly")
+        network.capacitance(r1, body, c1, f"{unit.label} poly")
+    for node, value in op.wires.items():
+        network.capacitance(node, None, value, f"wire load on {node}")
+    network.capacitance("LOAD", None, op.load_capacitance, "load capacitor")
+    network.conductance("VIN", None, 1 / op.supply_resistance, "supply resistance")
+    return network
+
+
+def margins(network, label):
+    ratio = network.return_ratio(FREQ, "PIN", "LOAD")
+    return worst_margins([(FREQ, ratio, label)])
+
+
+# Corners, library and deck
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise NodalError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NodalError(f"{path}: {error}") from None
+
+
+def configuration():
+    config = read_toml(ROOT / "signoff" / "renlo.toml")
+    if "include" not in config:
+        raise NodalError("signoff/renlo.toml includes no limits file")
+    limits = read_toml(ROOT / config["include"])
+    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
+    if not corners:
+        raise NodalError(f"{config['include']} defines no corners")
+    library = config.get("library", {})
+    if "cells" not in library or "schematic" not in library:
+        raise NodalError("signoff/renlo.toml has no [library] cells and schematic pattern")
+    netlists = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+    return corners, netlists
+
+
+# Take the kit's section for the corner's process and swap in its resistor and capacitor parameters.
+# The combined library pairs every process with nominal passives, so ss_cold and ff_hot cannot use .lib.
+def library_text(corner):
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    path = combined / "sky130.lib.spice"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NodalError(f"{path}: no such model library (PDK_ROOT is {combined.parents[2]})") from None
+
+    process = corner["process"]
+    match = re.search(rf"^\.lib\s+{re.escape(process)}\s*\n(.*?)^\.endl\s+{re.escape(process)}\b", text,
+                      flags=re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NodalError(f"{path}: no section {process}")
+    section = match.group(1)
+
+    for kind in ("res", "cap"):
+        level = corner.get(kind, "nom")
+        if level not in ("nom", "high", "low"):
+            raise NodalError(f"corner {corner['name']}: {kind} level {level!r} is not nom, high or low")
+        nominal = f"parameters_{kind}_nom.spice"
+        if nominal not in section:
+            raise NodalError(f"{path}: section {process} does not include {nominal}")
+        section = section.replace(nominal, f"parameters_{kind}_{level}.spice")
+
+    lines = []
+    for line in section.splitlines():
+        include = re.match(r"\.include\s+(\S+)\s*$", line)
+        if include:
+            target = combined / include.group(1).strip("\"'")
+            if not target.exists():
+                raise NodalError(f"{target}: no such model file")
+            line = f".include {target}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+# Take the loop bench's netlist, title and control section left out, with the load set
+def bench_netlist(load):
+    path = ROOT / "bench" / "loop.sp"
+    try:
+        lines = path.read_text().splitlines()[1:]
+    except FileNotFoundError:
+        raise NodalError(f"{path}: no such bench") from None
+    netlist, includes, loads = [], 0, 0
+    for line in lines:
+        if line.strip().lower().startswith(".control"):
+            break
+        if re.match(r'\.include\s+"?\.\./spice/renlo\.spice"?\s*$', line.strip()):
+            line = f".include {ROOT / 'spice' / 'renlo.spice'}"
+            includes += 1
+        elif re.match(r"\.param\s+iload\s*=", line.strip()):
+            line = f".param iload={load}"
+            loads += 1
+        netlist.append(line)
+    if includes != 1 or loads != 1:
+        raise NodalError(f"{path}: expected one include of ../spice/renlo.spice and one .param iload, "
+                         f"found {includes} and {loads}")
+    return netlist
+
+
+def subckt_lines(path, name):
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+            lines.append(line)
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise NodalError(f"{path}: no subcircuit {name}")
+
+
+def defining(netlists, name):
+    for path in netlists:
+        if path.exists() and any(line.split()[:2] == [".subckt", name] for line in path.read_text().splitlines()):
+            return path
+    raise NodalError(f"no block netlist defines {name} (run make netlists)")
+
+
+@dataclass
+class TopLevel:
+    mims: list
+    wires: list
+    resistors: list
+
+
+# Find Cm and Cq units in renlo_comp by the nets each MIM capacitor joins
+def mim_units(netlists):
+    path = defining(netlists, "renlo_comp")
+    units = []
+    for line in subckt_lines(path, "renlo_comp")[1:]:
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            nets = frozenset(words[1:3])
+            if nets not in MIM_GROUPS:
+                raise NodalError(f"{path}: MIM capacitor {words[0]} joins {words[1]} and {words[2]}, "
+                                 "which the model does not know")
+            if MIM_GROUPS[nets]:
+                units.append((words[0].lower(), MIM_GROUPS[nets]))
+    return units
+
+
+# Read the wire loads, the link and the divider's poly units from the top level
+def top_level(netlists):
+    path = ROOT / "spice" / "renlo.spice"
+    wires, resistors = [], []
+    for line in subckt_lines(path, "renlo")[1:]:
+        words = line.split()
+        if len(words) < 4 or line.startswith(("*", "+")):
+            continue
+        name = words[0].lower()
+        if name.startswith("c") and words[1] in TOP_NODES:
+            if words[2] != "VSS":
+                raise NodalError(f"{path}: wire load {words[0]} does not return to VSS")
+            wires.append((name, TOP_NODES[words[1]]))
+        elif words[4:5] == ["sky130_fd_pr__res_high_po"]:
+            ends = tuple(TOP_NODES.get(net) if net != "VSS" else None for net in words[1:4])
+            if ends[0] is None or ends[1] is None or ends[2] is not None:
+                raise NodalError(f"{path}: resistor {words[0]} joins {' '.join(words[1:4])}, "
+                                 "which the model does not know")
+            resistors.append(Resistor(name, ends, name))
+        elif words[4:5] == ["renlo_divider"]:
+            resistors += divider_units(netlists, name, words[1:4])
+    if not any(unit.label.startswith("divider") for unit in resistors):
+        raise NodalError(f"{path}: no renlo_divider instance")
+    return TopLevel(mims=mim_units(netlists), wires=wires, resistors=resistors)
+
+
+def divider_units(netlists, instance, connections):
+    path = defining(netlists, "renlo_divider")
+    lines = subckt_lines(path, "renlo_divider")
+    ports = lines[0].split()[2:]
+    if ports != DIVIDER_PORTS or connections != DIVIDER_PORTS:
+        raise NodalError(f"{path}: renlo_divider has ports {' '.join(ports)} and is joined to "
+                         f"{' '.join(connections)}, but the model expects {' '.join(DIVIDER_PORTS)}")
+    units = []
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[4:5] != ["sky130_fd_pr__res_high_po"]:
+            raise NodalError(f"{path}: the model does not know {words[0]} in renlo_divider")
+
+        # Give each internal net a model node of its own
+        ends = tuple(None if net == "VSS" else TOP_NODES[net] if net in ports else f"divider {net}"
+                     for net in words[1:4])
+        units.append(Resistor(f"{instance}.{words[0].lower()}", ends, f"divider {words[0]}"))
+    if not units:
+        raise NodalError(f"{path}: renlo_divider holds no resistor")
+    return units
+
+
+def probes(top):
+    listed = []
+    for name, (path, model) in DEVICES.items():
+        for parameter in PARAMETERS:
+            listed.append(((name, parameter), f"@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"))
+    for name, _ in top.mims:
+        listed.append((("mim", name), f"@c.xdut.xcore.xcomp.{name}.c1[capacitance]"))
+    for name, _ in top.wires:
+        listed.append((("wire", name), f"@c.xdut.{name}[capacitance]"))
+    for unit in top.resistors:
+        for part in ("rhead", "rbody"):
+            listed.append(((unit.path, part), f"@r.xdut.{unit.path}.{part}[resistance]"))
+        for end in ("xc0", "xc1"):
+            listed.append(((unit.path, end), f"@c.xdut.{unit.path}.{end}.c0[capacitance]"))
+    listed.append((("load", "c"), "@c.xcload.c1[capacitance]"))
+    listed.append((("supply", "r"), "@rsupply[resistance]"))
+    listed.append((("node", "load"), "v(load)"))
+    return listed
+
+
+def write_deck(folder, corner_name, corner, load, netlists, listed):
+    for path in netlists:
+        if not path.exists():
+            raise NodalError(f"{path}: no such block netlist (run make netlists)")
+    lines = [f"Renlo nodal model operating point, {corner_name}, iload {load}",
+             library_text(corner),
+             f".param vdd={corner['vdd']}",
+             f".temp {corner['temp']}"]
+    lines += [f".include {path}" for path in netlists]
+    lines += bench_netlist(load)
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"print {probe}" for _, probe in listed]
+    lines += [".endc", ".end", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "op.sp"
+    deck.write_text("\n".join(lines))
+    return deck
+
+
+def parse_prints(text, listed):
+    printed = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                printed[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    values = {key: printed[probe.lower()] for key, probe in listed if probe.lower() in printed}
+    missing = [probe for key, probe in listed if probe.lower() not in printed]
+    return values, missing
+
+
+def run_deck(deck, listed):
+    progress(f"running ngspice on {deck}")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (deck.parent / "op.log").write_text(log)
+    if run.returncode != 0:
+        raise NodalError(f"{deck}: ngspice exited with {run.returncode} (log in {deck.parent / 'op.log'})")
+    values, missing = parse_prints(run.stdout, listed)
+    if missing:
+        raise NodalError(f"{deck}: {len(missing)} operating-point values missing, first {missing[0]} "
+                         f"(log in {deck.parent / 'op.log'})")
+    return values
+
+
+# Figures for one load
+
+@dataclass
+class Result:
+    load: str
+    cq: bool
+    pm_deg: float
+    gm_db: float
+    ugf_hz: float
+    razc_kohm: float
+    notes: list
+
+
+def analyse(op, load, with_cq):
+    network = build_network(op)
+    if not with_cq:
+        network = network.without("cq")
+    label = f"{load} {'with' if with_cq else 'without'} Cq"
+    found = margins(network, label)
+    return Result(load=load, cq=with_cq, pm_deg=found.pm_deg, gm_db=found.gm_db, ugf_hz=found.ugf_hz,
+                  razc_kohm=1e-3 / op.devices["mrazc"].gds, notes=found.notes)
+
+
+def check_regulation(op, load):
+    if abs(op.vout - 1.8) > 0.1:
+        raise NodalError(f"iload {load}: the output sits at {op.vout:.3f} V, not near 1.8 V, "
+                         "so the operating point is not a regulating one")
+
+
+def describe(op, load):
+    d = op.devices
+    progress(f"iload {load}: vout {op.vout:.4f} V, gm M1 {d['m1'].gm * 1e6:.1f} uS, M7 {d['m7'].gm * 1e6:.1f} uS, "
+             f"M8 {d['m8'].gm * 1e6:.1f} uS, M10 {d['m10'].gm * 1e3:.3f} mS, MP {d['mp'].gm * 1e3:.3f} mS, "
+             f"Cm {op.cm * 1e12:.3f} pF, Cq {op.cq * 1e12:.3f} pF, CL {op.load_capacitance * 1e12:.1f} pF, "
+             f"R_AZC {1e-3 / d['mrazc'].gds:.4g} kohm")
+
+
+def parse_loads(text):
+    loads = [load.strip() for load in text.split(",") if load.strip()]
+    for load in loads:
+        if not re.fullmatch(r"\d+(\.\d+)?(e-?\d+)?[munp]?", load):
+            raise NodalError(f"load {load!r} is not a current such as 50u or 1m")
+    if not loads:
+        raise NodalError("no load given")
+    return loads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m renlo.nodal",
+                                     description="Nodal small-signal check of the compensation")
+    parser.add_argument("--corner", default="tt", choices=("tt", "ss_cold", "ff_hot"))
+    parser.add_argument("--load", default=",".join(LOADS), help="load currents, comma-separated")
+    parser.add_argument("--no-cq", action="store_true", help="add rows with the Cq branch removed from the matrix")
+    arguments = parser.parse_args(argv)
+
+    try:
+        loads = parse_loads(arguments.load)
+        corners, netlists = configuration()
+        if arguments.corner not in corners:
+            raise NodalError(f"the limits file has no corner {arguments.corner}")
+        corner = corners[arguments.corner]
+        top = top_level(netlists)
+        listed = probes(top)
+
+        # Write one operating-point deck per load and run two at a time
+        decks = [write_deck(ROOT / "build" / "nodal" / arguments.corner / load, arguments.corner, corner, load,
+                            netlists, listed) for load in loads]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = list(pool.map(lambda deck: run_deck(deck, listed), decks))
+
+        results = []
+        for load, values in zip(loads, runs):
+            op = operating_point(values, top)
+            describe(op, load)
+            check_regulation(op, load)
+            results.append(analyse(op, load, True))
+            if arguments.no_cq:
+                results.append(analyse(op, load, False))
+    except (NodalError, MarginError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner {arguments.corner}")
+    print(f"{'load':>6} {'cq':>8} {'pm_deg':>8} {'gm_db':>8} {'ugf_hz':>11} {'razc_kohm':>11}")
+    for result in results:
+        print(f"{result.load:>6} {'with' if result.cq else 'without':>8} {result.pm_deg:8.2f} {result.gm_db:8.2f} "
+              f"{result.ugf_hz:11.4g} {result.razc_kohm:11.4g}")
+    for result in results:
+        for note in result.notes:
+            print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+# Nodal model tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Import the package from this work tree
+sys.path.insert(0, str(ROOT))
+from renlo import nodal  # noqa: E402
+from renlo.margins import curve_margins  # noqa: E402
+from renlo.nodal import FREQ, Network, NodalError  # noqa: E402
+
+S = 2j * np.pi * FREQ
+
+
+# Two transconductors in a loop broken at the output, Cc across stage 2 if given
+def two_stage(gm1, gm2, ga, ca, go, co, gl, cl, cc=0.0):
+    network = Network()
+    network.transconductance(None, "A", "LOAD", None, gm1, "stage 1")
+    network.conductance("A", None, ga, "stage 1 load")
+    network.capacitance("A", None, ca, "stage 1 capacitance")
+    network.transconductance("PIN", None, "A", None, gm2, "stage 2")
+    network.conductance("PIN", None, go, "stage 2 load")
+    network.capacitance("PIN", None, co, "stage 2 capacitance")
+    network.conductance("LOAD", None, gl, "load")
+    network.capacitance("LOAD", None, cl, "load capacitance")
+    if cc:
+        network.capacitance("A", "PIN", cc, "Miller capacitor")
+    return network
+
+
+def test_integrator_loop():
+    # Stage 1 into a bare capacitor integrates, so T = gm1 gm2 / (s Ca (go + gl)) at every frequency.
+    # Tian's X / (1 - X) loses about eps |T| of precision, so gm1 keeps |T| under 1e5.
+    network = two_stage(gm1=1e-7, gm2=1e-3, ga=0.0, ca=1e-12, go=1e-5, co=0.0, gl=1e-5, cl=0.0)
+    ratio = network.return_ratio(FREQ, "PIN", "LOAD")
+    expected = 1e-7 * 1e-3 / (S * 1e-12 * 2e-5)
+    error = np.max(np.abs(ratio / expected - 1))
+    print(f"integrator: largest relative error {error:.2e}")
+    assert error < 1e-9
+
+
+def test_two_pole_loop():
+    # Capacitance on both sides of the probe adds into one output pole
+    gm1, gm2, ga, ca, go, co, gl, cl = 1e-5, 1e-3, 1e-7, 1e-12, 1e-3, 2e-12, 1e-3, 300e-12
+    network = two_stage(gm1, gm2, ga, ca, go, co, gl, cl)
+    ratio = network.return_ratio(FREQ, "PIN", "LOAD")
+    expected = gm1 * gm2 / ((ga + S * ca) * (go + gl + S * (co + cl)))
+    assert np.max(np.abs(ratio / expected - 1)) < 1e-9
+
+    # Compare the margins with the closed form for two real poles
+    gain = gm1 * gm2 / (ga * (go + gl))
+    f1, f2 = ga / (2 * np.pi * ca), (go + gl) / (2 * np.pi * (co + cl))
+    x = (-(f1 ** -2 + f2 ** -2) + np.sqrt((f1 ** -2 + f2 ** -2) ** 2 + 4 * (gain ** 2 - 1) / (f1 * f2) ** 2)) \
+        / (2 / (f1 * f2) ** 2)
+    ugf = np.sqrt(x)
+    pm = 180 - np.degrees(np.arctan(ugf / f1) + np.arctan(ugf / f2))
+    result = nodal.margins(network, "two poles")
+    print(f"two poles: pm {result.pm_deg:.3f} deg (analytic {pm:.3f}), ugf {result.ugf_hz:.5g} Hz "
+          f"(analytic {ugf:.5g})")
+    assert result.pm_deg == pytest.approx(pm, abs=0.2)
+    assert result.ugf_hz == pytest.approx(ugf, rel=0.01)
+
+
+def test_two_stage_miller():
+    # Return ratio of stage 1 with the Miller capacitor across an inverting stage 2
+    gm1, gm2, ga, ca, go, co, gl, cl, cc = 1e-4, 1e-3, 1e-6, 1e-12, 1e-5, 2e-12, 2e-5, 50e-12, 3e-12
+    network = two_stage(gm1, gm2, ga, ca, go, co, gl, cl, cc)
+    ratio = network.return_ratio(FREQ, "PIN", "LOAD")
+    ya, yo = ga + S * ca, go + gl + S * (co + cl)
+    expected = gm1 * (gm2 - S * cc) / (ya * yo + S * cc * (ya + yo + gm2))
+    error = np.max(np.abs(ratio / expected - 1))
+    print(f"Miller: largest relative error {error:.2e}")
+    assert error < 1e-9
+
+    # The network's margins are those of the analytic curve
+    found, analytic = nodal.margins(network, "network"), curve_margins(FREQ, expected, "analytic")
+    print(f"Miller: pm {found.pm_deg:.4f} deg, analytic {analytic.pm_deg:.4f} deg")
+    assert found.pm_deg == pytest.approx(analytic.pm_deg, abs=1e-6)
+    assert found.gm_db == pytest.approx(analytic.gm_db, abs=1e-6)
+
+
+def test_bridging_element_counts_as_a_loop():
+    # A conductance across the probe alone gives T = (y12 + y21) / (y11 + y22)
+    network = Network()
+    network.conductance("PIN", "LOAD", 1e-4, "link")
+    network.conductance("PIN", None, 1e-3, "pin load")
+    network.conductance("LOAD", None, 3e-4, "load")
+    ratio = network.return_ratio(FREQ[:3], "PIN", "LOAD")
+    assert np.allclose(ratio, -2e-4 / (1e-3 + 3e-4 + 2e-4), rtol=1e-12, atol=0)
+
+
+def test_floating_node_is_an_error():
+    network = two_stage(1e-4, 1e-3, 1e-6, 1e-12, 1e-5, 2e-12, 2e-5, 50e-12)
+    network.capacitance("A", "FLOAT", 1e-12, "capacitor to nowhere")
+    network.capacitance("FLOAT", "LOAD", 1e-12, "capacitor to nowhere")
+    with pytest.raises(NodalError, match="singular"):
+        network.return_ratio(np.array([0.0, 1.0]), "PIN", "LOAD")
+
+
+def test_values_must_be_finite():
+    with pytest.raises(NodalError, match="not finite"):
+        Network().conductance("A", None, float("nan"), "broken")
+
+
+# Operating point of made-up but complete values for every probe
+
+def fake_top_level():
+    divider = [nodal.Resistor(f"xdiv.xr{k}", ends, f"divider XR{k}") for k, ends in
+               enumerate(((None, "divider TAP1", None), ("divider TAP1", "FB", None), ("FB", "LOAD", None)), start=1)]
+    link = nodal.Resistor("xlink", ("PIN", "LOAD", None), "xlink")
+    return nodal.TopLevel(mims=[("xcm1", "cm"), ("xcm2", "cm"), ("xcq1", "cq")],
+                          wires=[("cwvg", "VG"), ("cwsns", "LOAD")], resistors=divider + [link])
+
+
+def fake_values(top):
+    charge = {"gg": 20e-15, "gd": -2e-15, "gs": -14e-15, "gb": -4e-15,
+              "dg": -8e-15, "dd": 3e-15, "ds": 6e-15, "db": -1e-15,
+              "sg": -9e-15, "sd": -1e-15, "ss": 12e-15, "sb": -2e-15,
+              "bg": -3e-15, "bd": 0.0, "bs": -4e-15, "bb": 7e-15}
+    device = {"gm": 1e-4, "gds": 1e-6, "gmbs": 2e-5, "cgso": 1e-15, "cgdo": 1e-15, "cgbo": 0.0,
+              "capbd": 2e-15, "capbs": 2e-15}
+    device.update({f"c{pair}": value for pair, value in charge.items()})
+    values = {}
+    for key, _ in nodal.probes(top):
+        owner, item = key
+        if owner in nodal.DEVICES:
+            values[key] = device[item]
+        elif owner == "mim":
+            values[key] = 1.25e-12
+        elif owner == "wire":
+            values[key] = 50e-15
+        elif item in ("rhead", "rbody"):
+            values[key] = 20e3
+        elif item in ("xc0", "xc1"):
+            values[key] = 10e-15
+        else:
+            values[key] = {("load", "c"): 300e-12, ("supply", "r"): 0.5, ("node", "load"): 1.8}[key]
+    return values
+
+
+def test_complete_operating_point_builds_a_network():
+    top = fake_top_level()
+    op = nodal.operating_point(fake_values(top), top)
+    network = nodal.build_network(op)
+    print(f"network of {len(network.elements)} elements on {', '.join(network.nodes())}")
+    assert op.cm == pytest.approx(2.5e-12) and op.cq == pytest.approx(1.25e-12)
+    assert {"FB", "X", "V1", "CQ", "N8", "VG", "PB", "PIN", "LOAD", "VIN"} <= set(network.nodes())
+    assert np.all(np.isfinite(network.return_ratio(FREQ, "PIN", "LOAD")))
+
+    # Removing the Cq branch removes its node
+    assert "CQ" not in network.without("cq").nodes()
+
+
+@pytest.mark.parametrize("key", [("mp", "gm"), ("m9", "cdg"), ("mrazc", "gds"), ("xcm2", None),
+                                 ("xdiv.xr2", "xc1"), ("xlink", "rbody"), ("supply", "r"), ("load", "c")])
+def test_missing_value_is_an_error(key):
+    top = fake_top_level()
+    values = fake_values(top)
+    if key[1] is None:
+        key = ("mim", key[0])
+    del values[key]
+    with pytest.raises(NodalError) as error:
+        nodal.operating_point(values, top)
+    print(f"without {key}: {error.value}")
+
+
+def test_unprinted_probe_is_reported_missing():
+    listed = [(("mp", "gm"), "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[gm]"),
+              (("mp", "gds"), "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds]")]
+    text = ("@m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[gm] = 1.234e-02\n"
+            "Error: no such device or model name m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5\n")
+    values, missing = nodal.parse_prints(text, listed)
+    assert values == {("mp", "gm"): 1.234e-02}
+    assert missing == [listed[1][1]]
+
+
+def test_corner_library_swaps_passives():
+    text = nodal.library_text({"name": "ss_cold", "process": "ss", "res": "high", "cap": "high"})
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    print("\n".join(includes[:3]))
+    assert any(path.endswith("continuous/parameters_res_high.spice") for path in includes)
+    assert any(path.endswith("continuous/parameters_cap_high.spice") for path in includes)
+    assert not any("_nom.spice" in path for path in includes)
+    assert all(Path(path).is_absolute() and Path(path).exists() for path in includes)
+
+
+def test_unknown_process_is_an_error():
+    with pytest.raises(NodalError, match="no section nokit"):
+        nodal.library_text({"name": "nokit", "process": "nokit"})
