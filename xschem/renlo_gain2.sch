@@ -14,8 +14,9 @@ VG's pole follows the load} 640 -40 0 0 0.2 0.2 {}
 T {15 uA beside M10 lifts stage 2 gain to about 4.7
 at 50 uA, where the Miller loop sets the margin} 640 100 0 0 0.2 0.2 {}
 T {PB reference, 1 uA from one NB unit} 340 380 0 0 0.2 0.2 {}
-T {power-on guard: D stays high until NB can sink about
-0.8 uA in MGN, DB stays low with it, and MGU and MGV hold
+T {power-on guard: the L 80 chain gated by NB pulls D up
+while NB is dead and gives under 0.3 uA once it is up,
+against 1 uA in MGN at every corner and supply. DB follows, and MGU and MGV hold
 V1 and VG at VIN, so that the pass device stays off and
 the loop starts from that state once the bias is up} 840 560 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -140 0 0 {name=p1 lab=VIN}
@@ -67,9 +68,19 @@ C {lab_pin.sym} 820 240 0 1 {name=l32 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 360 0 0 {name=MGP2 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l33 lab=GP}
 C {lab_pin.sym} 780 360 0 0 {name=l34 lab=NB}
-C {lab_pin.sym} 820 390 0 1 {name=l35 lab=D}
+C {lab_pin.sym} 820 390 0 1 {name=l35 lab=GP2}
 C {lab_pin.sym} 820 360 0 1 {name=l36 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=MGN L=4 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 240 0 0 {name=MGP3 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 210 0 1 {name=l57 lab=GP2}
+C {lab_pin.sym} 640 240 0 0 {name=l58 lab=NB}
+C {lab_pin.sym} 680 270 0 1 {name=l59 lab=GP3}
+C {lab_pin.sym} 680 240 0 1 {name=l60 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 360 0 0 {name=MGP4 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 330 0 1 {name=l61 lab=GP3}
+C {lab_pin.sym} 640 360 0 0 {name=l62 lab=NB}
+C {lab_pin.sym} 680 390 0 1 {name=l63 lab=D}
+C {lab_pin.sym} 680 360 0 1 {name=l64 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=MGN L=4 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 450 0 1 {name=l37 lab=D}
 C {lab_pin.sym} 780 480 0 0 {name=l38 lab=NB}
 C {lab_pin.sym} 820 510 0 1 {name=l39 lab=VSS}
@@ -79,7 +90,7 @@ C {lab_pin.sym} 1020 450 0 1 {name=l41 lab=DB}
 C {lab_pin.sym} 980 480 0 0 {name=l42 lab=D}
 C {lab_pin.sym} 1020 510 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 360 0 0 {name=MGP3 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 360 0 0 {name=MGP5 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 1 {name=l45 lab=VIN}
 C {lab_pin.sym} 980 360 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 1020 390 0 1 {name=l47 lab=DB}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {Renlo stage 1} -200 -200 0 0 0.5 0.5 {}
 T {mirror, L 4 for matching, 2.5 uA each} 440 -20 0 0 0.2 0.2 {}
-T {cascodes raise stage 1 gain to about 80 dB} 440 100 0 0 0.2 0.2 {}
+T {cascodes raise stage 1 gain; L 4 keeps impact
+ionisation current out of the mirror at ff_hot} 440 100 0 0 0.2 0.2 {}
 T {native pair, L 2 keeps DIBL offset under 2 mV,
 W 20 in weak inversion, gm about 70 uS at 2.5 uA} 440 280 0 0 0.2 0.2 {}
 T {tail 5 uA, five NB units; sets gm1 and so
@@ -28,12 +29,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=X}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=S4}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=M3C L=2 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=M3C L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l9 lab=S3}
 C {lab_pin.sym} -20 120 0 0 {name=l10 lab=PC}
 C {lab_pin.sym} 20 150 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 120 0 1 {name=l12 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 120 0 0 {name=M4C L=2 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 120 0 0 {name=M4C L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l13 lab=S4}
 C {lab_pin.sym} 280 120 0 0 {name=l14 lab=PC}
 C {lab_pin.sym} 320 150 0 1 {name=l15 lab=V1}
