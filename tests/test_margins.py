@@ -1,7 +1,6 @@
 # Margin extractor tests
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,23 +9,12 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 
-# Import the package from this work tree
-sys.path.insert(0, str(ROOT))
+from conftest import run_deck  # noqa: E402
 from renlo.loop import curves_from_raw  # noqa: E402
 from renlo.margins import MarginError, curve_margins, tian_return_ratio, worst_margins  # noqa: E402
 
 FREQ = np.logspace(1, 9, 161)
-
-
-def run_deck(name, folder):
-    shutil.copy(CASES / name, folder / name)
-    print(f"running ngspice on {name} in {folder}")
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, f"ngspice failed on {name}:\n{log[-2000:]}"
-    assert "error" not in log.lower(), f"ngspice reported an error on {name}:\n{log[-2000:]}"
 
 
 def poles(freq, gain, *corners):

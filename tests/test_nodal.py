@@ -1,6 +1,5 @@
 # Nodal model tests
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Import the package from this work tree
-sys.path.insert(0, str(ROOT))
 from renlo import nodal  # noqa: E402
 from renlo.margins import curve_margins  # noqa: E402
 from renlo.nodal import FREQ, Network, NodalError  # noqa: E402
