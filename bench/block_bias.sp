@@ -1,10 +1,9 @@
 * Renlo bias start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/renlo_bias.spice
 
 * Integrate with Gear. Trapezoidal ringing leaves about 0.3 uA of false
 * supply current at ss_cold long after the nodes settle.
 .option noinit method=gear
+.param tramp=10u
 .csparam vdd={vdd}
 .csparam tramp={tramp}
 
@@ -21,7 +20,7 @@ xprobe probe nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd
 * sink under a cascoded PMOS diode
 xsink vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror mirror gate vin vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode gate pc mirror vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode gate pc mirror vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload gate nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
@@ -29,6 +28,7 @@ set num_threads=1
 save v(vin) v(mirror) v(gate) i(vsupply)
 + @m.xbias.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xbias.xmsuc.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xmirror.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -42,25 +42,34 @@ tran 20n $&tstop
 * Read the figures at the end
 let ibias = @m.xbias.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let istart = @m.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+let istartc = @m.xbias.xmsuc.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let inb = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let iq = i(vsupply) * 1e6
 let mirror_margin = v(vin) - v(mirror) - @m.xmirror.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 let cascode_margin = v(mirror) - v(gate) - @m.xcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 meas tran ibias_ua find ibias at=$&tstop
 meas tran istart_ua find istart at=$&tstop
+meas tran istartc_ua find istartc at=$&tstop
 meas tran inb_ua find inb at=$&tstop
 meas tran iq_ua find iq at=$&tstop
 meas tran v_pc_margin find mirror_margin at=$&tstop
 meas tran v_cascode_margin find cascode_margin at=$&tstop
+meas tran inb_peak_ua max inb
 
 * Flag the zero-current state, else time the start-up
-if ibias_ua < 0.25
-  echo "Error: bias current $&ibias_ua uA is under half its nominal 0.5 uA"
+* The time runs from VIN passing 2.0 V to the last rise of the NB unit
+* current through 90 % of its end value, and is negative when the bias
+* is up before then.
+if inb_ua < 0.5
+  echo "Error: NB unit current $&inb_ua uA is under half its nominal 1 uA"
 else
-  let ibias_90 = 0.9 * ibias_ua
-  meas tran ton_s when ibias=ibias_90 cross=last
-  let ton_us = ton_s * 1e6
+  let inb_90 = 0.9 * inb_ua
+  meas tran t_vin2_s when v(vin)=2.0 cross=1
+  meas tran t90_s when inb=inb_90 rise=last
+  let ton_us = (t90_s - t_vin2_s) * 1e6
+  let overshoot_pct = (inb_peak_ua / inb_ua - 1) * 100
   echo "ton_us = $&ton_us"
+  echo "overshoot_pct = $&overshoot_pct"
 end
 .endc
 .end

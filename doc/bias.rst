@@ -21,13 +21,19 @@ PC    output     gate of the PMOS cascodes under the core's W/L = 8/4 mirrors
 Circuit
 ~~~~~~~
 
-The core of the cell is a beta multiplier whose NMOS pair works in weak inversion. MB1 is a diode, and eight copies of it, MB2A to MB2H, share its gate with RB1 and RB2 in their sources, so the loop settles where the resistor drop equals n UT ln 8. The reference current is therefore PTAT divided by a poly resistance. Over the corners it moves from 0.73 to 1.35 times its typical value, because the resistor's rise at ss_cold partly offsets the fall of UT. A constant-gm loop would move roughly from 0.6 to 1.7 times by the square law.
+The core of the cell is a beta multiplier whose NMOS pair works in weak inversion. MB1 is a diode, and eight copies of it, MB2A to MB2H, share its gate NGATE with RB1 and RB2 in their sources, so the loop settles where the resistor drop equals n UT ln 8. The reference current is therefore PTAT divided by a poly resistance. Over the corners it moves from 0.73 to 1.36 times its typical value, because the resistor's rise at ss_cold partly offsets the fall of UT. A constant-gm loop would move roughly from 0.6 to 1.7 times by the square law. The NMOS devices are 10/2, which keeps the W/L of 5 at a quarter of the gate area of 20/4, so that NGATE charges four times faster during start-up.
 
 MP1 and MP2 mirror the current, and MP3A and MP3B send twice its value into MNB. MNB is the reference device itself (W/L = 2/4 at 1 uA), so any L = 4 sink on NB carries W/2 uA.
 
-PC comes from a PMOS stack on VIN. RO1 to RO8 drop a PTAT voltage of about 0.67 V, and MPC, a copy of the core's 8/2 cascode at a third of its current density, sits below them as a diode. Two reference devices in series, MNPC1 and MNPC2, sink the stack current from NB. A core cascode on PC then holds its mirror's drain about one RO drop below VIN. That drop grows from ss_cold to ff_hot as the mirror's saturation voltage does, so the margin stays inside its window over corners and supply. The same line cascodes MP1, MP2, MP3A and MP3B, which brings the line sensitivity of the bias to about 1 % from 2.3 V to 3.6 V. Their cascodes are wide enough that their Vsg stays below MPC's at any current, so the loop has no starved state.
+PC comes from a PMOS stack on VIN. RO1 to RO8 drop a PTAT voltage of about 0.69 V, and MPC, a copy of the core's 8/4 cascode at a third of its current density, sits below them as a diode. Two reference devices in series, MNPC1 and MNPC2, sink the stack current from NB. A core cascode on PC then holds its mirror's drain about one RO drop below VIN. That drop grows from ss_cold to ff_hot as the mirror's saturation voltage does, so the margin stays inside its window over corners and supply. The same line cascodes MP1, MP2, MP3A and MP3B through the 8/4 devices MC1, MC2, MC3A and MC3B, which brings the line sensitivity of the bias to about 1 % from 2.3 V to 3.6 V.
 
-The start-up senses NB. While NB is low, four long PMOS devices in series (MSP1 to MSP4) lift START, and MSU and MSUC pull PGATE and PC down so that current flows through the mirrors and cascodes. Once NB is up, MSN holds START under 0.1 V and both pull-downs carry a few pA or less. The pull-up then draws 0.14 uA at 3.3 V, which is included in the quiescent current below.
+At low current the RO drop is small and PC leaves these mirrors little headroom, so the loop can stall in a starved state. The start-up therefore does two things. It injects current into NGATE, and it holds PC at VSS until the loop carries a good part of its final current.
+
+START is pulled up by MSP1 to MSP8, eight long PMOS devices in series with their gates on VSS, and by CSU, a MIM capacitor of about 0.1 pF from VIN. The chain sets START on slow ramps but is too slow for a 10 us ramp, and the capacitor covers the fast ones. MSN, a copy of MB1 on NGATE, pulls START down once the core carries more than the pull-up. While START is high, MSU draws current through the PMOS diode MSD, and MSM returns a quarter of it into NGATE. The injection lifts the core itself, and since MSN sees the injected current too, the start-up only tops the core up to its threshold. NB therefore never runs far past its final value. MSUC holds PC at VSS while START is high. It is 2/1 so that a START that is only partly down still holds PC, because PC released early starves the mirrors and the loop then overshoots once the supply gives it headroom.
+
+Once the bias is up, START sits under 0.05 V at every corner and supply. MSU and MSUC then carry less than 0.1 nA, and MSM's gate follows VIN. The pull-up chain draws 0.19 uA at 3.3 V through MSN, which is included in the quiescent current below.
+
+Leaving out MSU and MSUC leaves no start-up. The block then stays in its zero state, and the regulator does not start at tt with a 10 us ramp and 1 mA. MSU is needed as well as MSUC, because with PC held down alone the NB unit current reaches 90 % only 11 us after VIN passes 2.0 V at tt, and never at ss_cold.
 
 Sizes
 ~~~~~
@@ -35,20 +41,23 @@ Sizes
 ==================  ====  ============  ===========================================
 Devices             Type  W/L (um)      Reason
 ==================  ====  ============  ===========================================
-MB1                 nfet  20/4          weak inversion at 0.5 uA
-MB2A to MB2H        nfet  8 x 20/4      K = 8 from repeated copies
+MB1                 nfet  10/2          weak inversion at 0.5 uA, small NGATE load
+MB2A to MB2H        nfet  8 x 10/2      K = 8 from repeated copies
 RB1, RB2            poly  2 x 0.35/80   161 kohm, sets 0.49 uA
 MP1, MP2            pfet  4/8           mirror at 0.5 uA
-MC1, MC2            pfet  20/4          cascodes on PC, clear of the L = 2 bins
+MC1, MC2            pfet  8/4           cascodes on PC, clear of the L = 2 bins
 MP3A, MP3B          pfet  2 x 4/8       twice the reference current into MNB
-MC3A, MC3B          pfet  2 x 20/4      cascodes on PC
+MC3A, MC3B          pfet  2 x 8/4       cascodes on PC
 MNB                 nfet  2/4           the reference device, makes NB
-RO1 to RO8          poly  8 x 0.35/189  1.51 Mohm, the PTAT offset of PC
-MPC                 pfet  4.8/2         copy of the core cascode
+RO1 to RO8          poly  8 x 0.35/196  1.57 Mohm, the PTAT offset of PC
+MPC                 pfet  4.8/4         copy of the core cascode
 MNPC1, MNPC2        nfet  2 x 2/4       stack sink of 0.44 uA on NB
-MSP1 to MSP4        pfet  4 x 0.42/20   weak pull-up of START
-MSN                 nfet  1/4           holds START low once NB is up
-MSU, MSUC           nfet  0.42/4        pull PGATE and PC down at start-up
+MSP1 to MSP8        pfet  8 x 0.42/20   weak pull-up of START
+CSU                 MIM   7 x 7         couples START to VIN on fast ramps
+MSN                 nfet  10/2          copy of MB1, pulls START down
+MSU                 nfet  0.42/8        start-up current while START is high
+MSD, MSM            pfet  2/4, 0.5/4    return a quarter of it into NGATE
+MSUC                nfet  2/1           holds PC at VSS while START is high
 ==================  ====  ============  ===========================================
 
 RB and RO share one width, so their ratio, and with it the PC offset, tracks the bias over the corners.
@@ -56,41 +65,46 @@ RB and RO share one width, so their ratio, and with it the PC offset, tracks the
 Results
 ~~~~~~~
 
-Each figure below is the end value of ``bench/block_bias.sp`` at the corner named, with a 10 us ramp. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink under a cascoded PMOS diode (8/4 mirror, 8/2 cascode on PC), as the core will. A 1 ms ramp gives the same end values. ss_cold uses the ss devices with high resistors and capacitors at 2.3 V and -40 C, and ff_hot the ff devices with low resistors and capacitors at 3.6 V and 105 C.
+Each figure below is from ``bench/block_bias.sp`` at the corner named, with a 10 us ramp unless the row says otherwise. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink under a cascoded PMOS diode (8/4 mirror, 8/4 cascode on PC), as the core will. ss_cold uses the ss devices with high resistors and capacitors at 2.3 V and -40 C, and ff_hot the ff devices with low resistors and capacitors at 3.6 V and 105 C.
 
 =====================================  ========  ========  ========
 Figure (bench/block_bias.sp)           tt        ss_cold   ff_hot
 =====================================  ========  ========  ========
-ibias_ua, reference branch (MB1)       0.492     0.358     0.665
-inb_ua, W/L = 2/4 on NB                0.985     0.716     1.333
-inb_ua against tt                      1.00      0.73      1.35
-v_pc_margin (V), mirror past its edge  0.327     0.233     0.413
-v_cascode_margin (V)                   0.532     0.826     0.221
-istart_ua, MSU at the end              2.0e-9    5.4e-14   1.5e-6
-iq_ua, the block alone                 2.55      1.74      3.48
-ton_us, 10 us ramp                     11.2      25.3      8.6
-ton_us, 1 ms ramp                      537       889       359
+ibias_ua, reference branch (MB1)       0.489     0.356     0.664
+inb_ua, W/L = 2/4 on NB                0.980     0.711     1.330
+inb_ua against tt                      1.00      0.73      1.36
+v_pc_margin (V), mirror past its edge  0.326     0.238     0.410
+v_cascode_margin (V)                   0.456     0.766     0.117
+istart_ua, MSU at the end              1.6e-10   8.7e-15   1.2e-7
+istartc_ua, MSUC at the end            4.4e-7    3.8e-10   5.0e-5
+iq_ua, the block alone                 2.59      1.80      3.48
+ton_us, 10 us ramp                     -0.15     -0.11     -0.57
+overshoot_pct, 10 us ramp              5.7       6.3       4.3
+ton_us, 1 ms ramp                      -190      -242      -193
+overshoot_pct, 1 ms ramp               0.06      0.06      0.04
 =====================================  ========  ========  ========
 
-The margins are VIN less the mirror's drain less the mirror's saturation voltage (the model's vdsat), and likewise for the cascode. ton_us is the time from the start of the ramp to 90 % of the final reference current. Without MSU and MSUC the bias stays at zero and the bench prints an error line.
+The margins are VIN less the mirror's drain less the mirror's saturation voltage (the model's vdsat), and likewise for the cascode. ton_us is the time from VIN passing 2.0 V to the last rise of the NB unit current through 90 % of its end value, so a negative figure means that the bias is up before VIN reaches 2.0 V. At ss_cold the end value is only reached at 2.3 V, and the bias is there 1.4 us before the ramp ends. overshoot_pct is the peak of the NB unit current over the whole run against its end value. Without MSU and MSUC the bias stays at zero and the bench prints an error line.
 
 The next table repeats the same deck at each corner's process and temperature with the supply set to 2.3 V, 3.3 V and 3.6 V.
 
-=======  =======  ========  ===============  ========
-Corner   VIN (V)  inb_ua    v_pc_margin (V)  ibias_ua
-=======  =======  ========  ===============  ========
-tt       2.3      0.978     0.313            0.489
-tt       3.3      0.985     0.327            0.492
-tt       3.6      0.987     0.329            0.493
-ss_cold  2.3      0.716     0.233            0.358
-ss_cold  3.3      0.722     0.242            0.361
-ss_cold  3.6      0.723     0.244            0.362
-ff_hot   2.3      1.323     0.384            0.660
-ff_hot   3.3      1.331     0.410            0.664
-ff_hot   3.6      1.333     0.413            0.665
-=======  =======  ========  ===============  ========
+=======  =======  ========  ===============  ========  ========  =============
+Corner   VIN (V)  inb_ua    v_pc_margin (V)  ibias_ua  ton_us    overshoot_pct
+=======  =======  ========  ===============  ========  ========  =============
+tt       2.3      0.973     0.307            0.486     -0.90     4.5
+tt       3.3      0.980     0.326            0.489     -0.15     5.7
+tt       3.6      0.981     0.329            0.490     -0.03     6.0
+ss_cold  2.3      0.711     0.238            0.356     -0.11     6.3
+ss_cold  3.3      0.717     0.249            0.359     0.43      7.8
+ss_cold  3.6      0.718     0.251            0.359     0.52      8.4
+ff_hot   2.3      1.320     0.352            0.659     -1.71     3.2
+ff_hot   3.3      1.328     0.407            0.663     -0.74     4.0
+ff_hot   3.6      1.330     0.410            0.664     -0.57     4.3
+=======  =======  ========  ===============  ========  ========  =============
 
-A mismatch run of the same circuit at tt_mm and 3.3 V, seeds 1 to 20, gives a sigma of 5.4 % in the reference current, 8 % in the current of the 2/4 device on NB and 34 mV in v_pc_margin. At three sigma the PC margin leaves its 0.2 V to 0.45 V window. Nearly all of that spread comes from the drop across RO1 to RO8, which carries the mismatch of the reference current and of the stack sink. The mirror and the cascode both stay saturated there.
+At every one of these points MSU carries at most 1.2e-7 uA and MSUC at most 5.1e-5 uA at the end, both at ff_hot and 3.6 V. Ramps of 3 us, 30 us and 100 us at the three corners keep the overshoot of the NB unit current under 18 %, the largest being at 3 us, and so does ff at -40 C with 2.3 V and 3.6 V.
+
+A mismatch run of the same circuit at tt_mm and 3.3 V, seeds 1 to 20, gives a sigma of 6.0 % in the reference current, 8.7 % in the current of the 2/4 device on NB and 37 mV in v_pc_margin. At tt the three-sigma range of the PC margin, 0.21 V to 0.43 V, stays inside its 0.2 V to 0.45 V window, but at ss_cold and ff_hot the window's edges are only 0.04 V away. Nearly all of that spread comes from the drop across RO1 to RO8, which carries the mismatch of the reference current and of the stack sink. The mirror and the cascode both stay saturated there.
 
 Divider
 -------
@@ -131,6 +145,6 @@ The bench integrates with Gear's method. With the trapezoidal rule the supply cu
 
 The bench takes its supply, its ramp time and its temperature from the run's header, like the project's other benches, and holds no values of its own for them.
 
-In the kit's models the pfet_g5v0d10v5 bins at L = 2 with W of 2 um or more carry a large impact-ionisation current. At ff_hot it adds 1.8 % to the drain current of an 8/2 device at a 1.5 V drop, and 5 % at 2 V, drawn from the well. The cascodes of this cell therefore use L = 4. MPC keeps L = 2 to match the core's cascode, and its drop is only its own Vsg.
+In the kit's models the pfet_g5v0d10v5 bins at L = 2 with W of 2 um or more carry a large impact-ionisation current. At ff_hot it adds 1.8 % to the drain current of an 8/2 device at a 1.5 V drop, and 5 % at 2 V, drawn from the well. The PMOS devices of this cell therefore use L = 4 or more, and MPC matches the core's 8/4 cascode.
 
 PC assumes that the core's cascodes have their bodies at VIN, as MPC has. A cascode with its body at its source needs less Vsg, which widens the mirror's margin.

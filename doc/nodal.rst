@@ -67,20 +67,21 @@ ground. The load sink is ideal, so the load node has no conductance of its own.
 Agreement with the loop bench
 -----------------------------
 
-The transistor figures come from ``bench/loop.sp`` run with plain ngspice at tt (the kit's ``tt`` section,
-``vdd`` of 3.3 V, 27 C, the block netlists ahead of the bench and ``iload`` set) and read with
-``python3 -m renlo.loop loop.raw``. The model figures come from ``python3 -m renlo.nodal --corner tt``.
+The transistor figures come from the loop bench in the sign-off run named in the README
+(``signoff run signoff/renlo.toml``, tt). The model figures come from ``python3 -m renlo.nodal --corner tt``,
+run on the same netlists with the sign-off's ngspice settings (``ngbehavior=hsa``). Without that setting the
+kit's models read differently and the model differed from the bench by 2.3 degrees at 1 mA.
 
 ===== ============ ============ ============ ============ ============= =============
 Load  PM, model    PM, bench    GM, model    GM, bench    UGF, model    UGF, bench
 ===== ============ ============ ============ ============ ============= =============
-50u   61.31 deg    61.20 deg    23.02 dB     23.09 dB     1.905 MHz     1.895 MHz
-1m    82.99 deg    83.09 deg    26.95 dB     26.98 dB     7.566 MHz     7.507 MHz
-10m   85.14 deg    85.18 deg    27.96 dB     28.01 dB     23.65 MHz     23.41 MHz
+50u   59.59 deg    59.43 deg    23.09 dB     23.21 dB     1.960 MHz     1.949 MHz
+1m    80.59 deg    80.63 deg    26.96 dB     26.99 dB     7.498 MHz     7.418 MHz
+10m   85.16 deg    85.37 deg    27.95 dB     28.01 dB     23.39 MHz     23.16 MHz
 ===== ============ ============ ============ ============ ============= =============
 
-Four elements set the agreement. Removing each from the network at tt moves the model away from the bench
-as follows.
+Four elements set the agreement. Removing each from the network at tt, on the first-cut netlist with Cm of
+5 pF, moved the model away from the bench as follows.
 
 * The divider's poly capacitance to the substrate, about 26 fF a unit, lags FB by up to 40 degrees at
   4 MHz. Lumping the divider into two resistors reads the phase margin 4.1 degrees low at 1 mA.
@@ -100,18 +101,18 @@ Each block of rows comes from ``python3 -m renlo.nodal --corner <corner> --no-cq
 ======== ===== ========== ============= ========= ============ ============ ============
 Corner   Load  PM, Cq     PM, no Cq     GM, Cq    GM, no Cq    UGF, Cq      R_AZC
 ======== ===== ========== ============= ========= ============ ============ ============
-tt       50u   61.31 deg  52.14 deg     23.02 dB  22.38 dB     1.905 MHz    60.3 kohm
-tt       1m    82.99 deg  82.98 deg     26.95 dB  26.94 dB     7.566 MHz    29.5 Mohm
-tt       10m   85.14 deg  85.14 deg     27.96 dB  27.95 dB     23.65 MHz    9.06 Gohm
-ss_cold  50u   59.65 deg  58.13 deg     29.20 dB  29.17 dB     1.340 MHz    785 kohm
-ss_cold  1m    87.54 deg  87.53 deg     31.29 dB  31.29 dB     6.958 MHz    176 Mohm
-ss_cold  10m   93.38 deg  93.38 deg     32.09 dB  32.08 dB     18.69 MHz    470 Gohm
-ff_hot   50u   50.96 deg  40.74 deg     20.18 dB  19.03 dB     2.347 MHz    52.4 kohm
-ff_hot   1m    79.17 deg  79.15 deg     24.38 dB  24.38 dB     7.748 MHz    13.5 Mohm
-ff_hot   10m   83.57 deg  83.56 deg     26.08 dB  26.07 dB     24.61 MHz    1.71 Gohm
+tt       50u   59.59 deg  49.40 deg     23.09 dB  22.35 dB     1.960 MHz    59.5 kohm
+tt       1m    80.59 deg  80.57 deg     26.96 dB  26.96 dB     7.498 MHz    30.1 Mohm
+tt       10m   85.16 deg  85.15 deg     27.95 dB  27.95 dB     23.39 MHz    9.19 Gohm
+ss_cold  50u   58.19 deg  56.52 deg     29.17 dB  29.14 dB     1.427 MHz    750 kohm
+ss_cold  1m    85.06 deg  85.06 deg     31.26 dB  31.25 dB     6.810 MHz    188 Mohm
+ss_cold  10m   93.55 deg  93.55 deg     32.09 dB  32.09 dB     18.38 MHz    527 Gohm
+ff_hot   50u   49.44 deg  38.31 deg     20.05 dB  18.67 dB     2.369 MHz    52.1 kohm
+ff_hot   1m    76.89 deg  76.86 deg     24.49 dB  24.48 dB     7.745 MHz    13.3 Mohm
+ff_hot   10m   83.41 deg  83.40 deg     26.08 dB  26.07 dB     24.35 MHz    1.65 Gohm
 ======== ===== ========== ============= ========= ============ ============ ============
 
 Cq adds about 10 degrees at 50 uA at tt and ff_hot, where R_AZC is 52 to 60 kohm and its zero sits just
-below the unity-gain frequency. At ss_cold R_AZC is already 785 kohm at 50 uA and Cq adds 1.5 degrees. From
-1 mA up R_AZC is above 10 Mohm at every corner, so the Cq branch is out of the loop and the two columns
-agree.
+below the unity-gain frequency. Without it the 50 uA margin at ff_hot, 38.3 degrees, misses the
+specification's 45. At ss_cold R_AZC is already 750 kohm at 50 uA and Cq adds 1.7 degrees. From 1 mA up
+R_AZC is above 10 Mohm at every corner, so the Cq branch is out of the loop and the two columns agree.

@@ -590,6 +590,9 @@ def parse_prints(text, listed):
 
 def run_deck(deck, listed):
     progress(f"running ngspice on {deck}")
+
+    # Use the sign-off's ngspice settings, since hsa changes how the kit's models are read
+    (deck.parent / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (deck.parent / "op.log").write_text(log)

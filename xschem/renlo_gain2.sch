@@ -18,7 +18,9 @@ T {power-on guard: the L 80 chain gated by NB pulls D up
 while NB is dead and gives under 0.3 uA once it is up,
 against 1 uA in MGN at every corner and supply. DB follows, and MGU and MGV hold
 V1 and VG at VIN, so that the pass device stays off and
-the loop starts from that state once the bias is up} 840 560 0 0 0.2 0.2 {}
+the loop starts from that state once the bias is up.
+CGU lifts D with VIN on a fast ramp, before the
+chain can} 840 560 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -140 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -160 -110 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -160 -80 0 0 {name=p3 lab=V1}
@@ -105,3 +107,6 @@ C {lab_pin.sym} 1220 330 0 1 {name=l53 lab=VIN}
 C {lab_pin.sym} 1180 360 0 0 {name=l54 lab=DB}
 C {lab_pin.sym} 1220 390 0 1 {name=l55 lab=VG}
 C {lab_pin.sym} 1220 360 0 1 {name=l56 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 480 0 0 {name=CGU model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 450 0 1 {name=l65 lab=VIN}
+C {lab_pin.sym} 520 510 0 1 {name=l66 lab=D}

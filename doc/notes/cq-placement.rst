@@ -22,7 +22,9 @@ Cq and R_AZC now run in series from V1, the node where Cm lands, to VSS. Seen
 from the output, Cm, R_AZC and Cq form a path to ground with a zero at
 1/(R_AZC Cq) below a pole at 1/(R_AZC Cm Cq/(Cm + Cq)), a lead on the Miller
 path, as in the reference paper's Section 2. The cascode was removed. On the
-present circuit the loop bench gives 59.4 degrees at typical and 49.3 degrees
-at ff_hot for 50 uA, against 51.4 and 39.7 degrees with Cq disconnected.
+present circuit the sign-off's loop bench gives 59.4 degrees at typical and
+49.4 degrees at ff_hot for 50 uA. The nodal model, which agrees with the bench
+within 0.2 degrees, gives 49.4 and 38.3 degrees with the Cq branch removed
+(``python3 -m renlo.nodal --no-cq``).
 R_AZC's body is tied to its source, V1, so that its threshold matches the
 replica MR, whose source sits at V1's light-load level.

@@ -19,4 +19,5 @@ Fix
 Cm was reduced to 4.5 pF. R_AZC opens above about 1 mA, so Cq no longer
 counts at the PSRR row's load. The bench then read 36.5 dB at ss_cold and
 37.3 dB at typical, and the 50 uA margin at ff_hot fell from 50.6 to 49.3
-degrees.
+degrees, in plain ngspice runs of the benches. The sign-off run named in the
+README, with the final bias block, reads 36.4 dB at ss_cold and 49.4 degrees.

@@ -1,0 +1,38 @@
+Start-up overshoot
+==================
+
+Symptom
+-------
+With the reference arriving as the supply passes 1.2 V on a 10 us ramp, the
+startup bench read an overshoot of 790 mV at typical and 1 mA, 1242 mV at
+50 uA, and 767 mV at ff_hot. The output followed VIN up to about 2.6 V
+before the loop took hold. The specification allows 150 mV.
+
+Cause
+-----
+At power-up V1 sits near VSS, so the stage-2 input device M7 is fully on and
+pulls VG down, and the pass device conducts before the bias block has
+started. The bias then reached only 40 % of its current by the end of the
+ramp, and stage 1 could not lift V1 at the rate VIN rose.
+
+Fixes, in order
+---------------
+1. A guard in stage 2 holds V1 and VG at VIN (MGU, MGV) while a detector
+   node D is high. D is pulled up by PMOS devices gated by NB and pulled
+   down by MGN on NB. This brought the peak under 10 mV at typical.
+2. The first detector used a chain of two 0.42/20 devices. At ss_cold with
+   a 3.6 V supply the chain out-pulled MGN in steady state, the guard stayed
+   on, and the dcreg operating points sat at -63 V. The chain is now four
+   devices long and MGN is 2/4, which holds D low at every corner and supply,
+   but it releases at about 30 % of the bias current, and the overshoot came
+   back (650 mV at typical).
+3. The bias block was made faster: smaller gate area in the beta multiplier
+   and a start-up injection that fades as the loop nears its final current.
+   NB now reaches 90 % of its current before VIN passes 2.0 V. A 0.1 pF MIM
+   from VIN to D (CGU) lifts D with a fast ramp before the chain can, which
+   took the last case, 50 uA at ff_hot, from 229 mV to 113 mV.
+
+The remaining overshoot, about 100 mV at typical on the 10 us ramp, is the
+loop's tracking error while VIN still rises: stage 1 must charge Cm through
+its tail current at the ramp rate. Figures are those of the startup bench in
+the sign-off run named in the README.
