@@ -65,7 +65,7 @@ RB and RO share one width, so their ratio, and with it the PC offset, tracks the
 Results
 ~~~~~~~
 
-Each figure below is from ``bench/block_bias.sp`` at the corner named, with a 10 us ramp unless the row says otherwise. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink under a cascoded PMOS diode (8/4 mirror, 8/4 cascode on PC), as the core will. ss_cold uses the ss devices with high resistors and capacitors at 2.3 V and -40 C, and ff_hot the ff devices with low resistors and capacitors at 3.6 V and 105 C.
+Each figure below is from ``bench/block_bias.sp``, the sign-off's ``bias`` bench (``make sim BENCH=bias CORNER=<corner>``), at the corner named, with a 10 us ramp unless the row says otherwise. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink under a cascoded PMOS diode (8/4 mirror, 8/4 cascode on PC), as the core will. ss_cold uses the ss devices with high resistors and capacitors at 2.3 V and -40 C, and ff_hot the ff devices with low resistors and capacitors at 3.6 V and 105 C.
 
 =====================================  ========  ========  ========
 Figure (bench/block_bias.sp)           tt        ss_cold   ff_hot

@@ -63,7 +63,8 @@ Plan review
    * - 8
      - The load-step dip is set by how fast stage 2 pulls VG down in weak inversion.
      - serious
-     - Stage 2 has no tail, so M7's current, and with it M9's pull-down, grows without limit as V1 falls.
+     - Stage 2 has no tail, so M7's current, and with it M9's pull-down, is not capped by a bias current
+       and grows as V1 falls.
      - step_dip, step_peak, step_recover_up, step_recover_down
    * - 9
      - R_AZC at 10 mA sits near threshold and drifts with temperature.
