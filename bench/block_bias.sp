@@ -62,6 +62,7 @@ meas tran inb_peak_ua max inb
 * is up before then.
 if inb_ua < 0.5
   echo "Error: NB unit current $&inb_ua uA is under half its nominal 1 uA"
+  quit 1
 else
   let inb_90 = 0.9 * inb_ua
   meas tran t_vin2_s when v(vin)=2.0 cross=1

@@ -29,6 +29,7 @@ if ibias ge 0.5u
   echo "Lowest bias current $&ibias A"
 else
   echo "Error: bias current $&ibias A is below half nominal"
+  quit 1
 end
 
 * Print figures

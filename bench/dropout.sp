@@ -28,6 +28,7 @@ if ibias ge 0.5u
   echo "Bias current at 3.3 V $&ibias A"
 else
   echo "Error: bias current $&ibias A at 3.3 V is below half nominal"
+  quit 1
 end
 let vnominal = v(vout)
 set nominalplot = $curplot
@@ -40,6 +41,7 @@ if ibias ge 0.5u
   echo "Bias current at 2.3 V $&ibias A"
 else
   echo "Error: bias current $&ibias A at 2.3 V is below half nominal"
+  quit 1
 end
 let vlow = v(vout)
 

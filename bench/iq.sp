@@ -38,6 +38,7 @@ if ibias ge 0.5u
   echo "Bias current $&ibias A"
 else
   echo "Error: bias current $&ibias A is below half nominal"
+  quit 1
 end
 
 * Average the supply current over the last 50 us

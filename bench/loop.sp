@@ -29,17 +29,6 @@ set num_threads=1
 save v(pin) v(load) i(vinj)
 op
 
-* Read R_AZC at this load
-* A probe that does not resolve leaves gds at zero, and the run stops with an error.
-let gds_razc = 0
-let gds_razc = @m.xdut.xcore.xcomp.xmrazc.msky130_fd_pr__pfet_g5v0d10v5[gds]
-if gds_razc <= 0
-  echo "Error: no R_AZC device at xdut.xcore.xcomp.xmrazc"
-  quit 1
-end
-let razc_kohm = 1e-3 / gds_razc
-print razc_kohm
-
 * Run the voltage and the current injection
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0

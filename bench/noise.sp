@@ -35,6 +35,7 @@ if ibias ge 0.5u
   echo "Bias current $&ibias A"
 else
   echo "Error: bias current $&ibias A is below half nominal"
+  quit 1
 end
 let rpoly = v(rcheck)/1u
 set opplot = $curplot
@@ -48,6 +49,7 @@ if (ratio gt 0.5) and (ratio lt 2)
   echo "Poly resistor noise is $&ratio of 4kTR at 300 K"
 else
   echo "Error: poly resistor noise is $&ratio of 4kTR at 300 K"
+  quit 1
 end
 
 * Integrate the output noise
@@ -64,6 +66,7 @@ if floor gt 0
   echo "Lowest output noise density $&floor V/rtHz"
 else
   echo "Error: output noise density reaches $&floor V/rtHz"
+  quit 1
 end
 
 * Print figures

@@ -28,20 +28,23 @@ save v(vout)
 * Run the step from the 50 uA operating point
 tran 5n $&tstop 0 20n
 
-* Take the levels before each edge and at the end
+* Take the settled level at the end of each window
 let index = vector(length(time))
 let last = length(time) - 1
 let high = (time ge trise)*(time lt tfall)
 let low = time ge tfall
-let vbefore = v(vout)[vecmax(index*(time lt trise))]
 let vhigh = v(vout)[vecmax(index*(time lt tfall))]
 let vlow = v(vout)[last]
 
-* Find the extremes after each edge
-let vmin = vecmin(v(vout) + 10*(1 - high))
-let vmax = vecmax(v(vout)*low)
-let dip = vbefore - vmin
-let peak = vmax - vlow
+* Find the largest deviation either way in each window
+* The output can rebound past its level after an edge, so each window is
+* searched for deviations of both signs.
+let belowhigh = vhigh - vecmin(v(vout) + 10*(1 - high))
+let belowlow = vlow - vecmin(v(vout) + 10*(1 - low))
+let abovehigh = vecmax(v(vout) - 10*(1 - high)) - vhigh
+let abovelow = vecmax(v(vout) - 10*(1 - low)) - vlow
+let dip = (belowhigh + belowlow + abs(belowhigh - belowlow))/2
+let peak = (abovehigh + abovelow + abs(abovehigh - abovelow))/2
 let dip = (dip + abs(dip))/2
 let peak = (peak + abs(peak))/2
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from renlo.margins import MarginError, tian_return_ratio, worst_margins
+from renlo.netlist import NetlistError, flatten, lookup, read
 
 ROOT = Path(__file__).absolute().parents[1]
 LOADS = ("50u", "1m", "10m")
@@ -21,34 +22,36 @@ WORKERS = 2
 # Same points as the loop bench's "ac dec 20 10 1g"
 FREQ = np.logspace(1, 9, 161)
 
-# Devices read from the operating point, with their path below the regulator and their kit model
+# Devices read from the operating point, by the cell that holds them and their schematic path in it
 DEVICES = {
-    "m1": ("xcore.xota.xm1", "nfet_05v0_nvt"),
-    "m2": ("xcore.xota.xm2", "nfet_05v0_nvt"),
-    "mt": ("xcore.xota.xmt", "nfet_g5v0d10v5"),
-    "m3": ("xcore.xota.xm3", "pfet_g5v0d10v5"),
-    "m4": ("xcore.xota.xm4", "pfet_g5v0d10v5"),
-    "m3c": ("xcore.xota.xm3c", "pfet_g5v0d10v5"),
-    "m4c": ("xcore.xota.xm4c", "pfet_g5v0d10v5"),
-    "m7": ("xcore.xgain2.xm7", "pfet_g5v0d10v5"),
-    "m8": ("xcore.xgain2.xm8", "nfet_g5v0d10v5"),
-    "m9": ("xcore.xgain2.xm9", "nfet_g5v0d10v5"),
-    "m10": ("xcore.xgain2.xm10", "pfet_g5v0d10v5"),
-    "mfix": ("xcore.xgain2.xmfix", "pfet_g5v0d10v5"),
-    "mpb": ("xcore.xgain2.xmpb", "pfet_g5v0d10v5"),
-    "mnb": ("xcore.xgain2.xmnb", "nfet_g5v0d10v5"),
-    "mi0": ("xcore.xcomp.xmi0", "pfet_g5v0d10v5"),
-    "mrazc": ("xcore.xcomp.xmrazc", "pfet_g5v0d10v5"),
-    "msen": ("xcore.xcomp.xmsen", "pfet_g5v0d10v5"),
-    "mp": ("xpass.xmp", "pfet_g5v0d10v5"),
+    "m1": ("renlo_core", "xota.xm1"),
+    "m2": ("renlo_core", "xota.xm2"),
+    "mt": ("renlo_core", "xota.xmt"),
+    "m3": ("renlo_core", "xota.xm3"),
+    "m4": ("renlo_core", "xota.xm4"),
+    "m7": ("renlo_core", "xgain2.xm7"),
+    "m8": ("renlo_core", "xgain2.xm8"),
+    "m9": ("renlo_core", "xgain2.xm9"),
+    "m10": ("renlo_core", "xgain2.xm10"),
+    "mfix": ("renlo_core", "xgain2.xmfix"),
+    "mpb": ("renlo_core", "xgain2.xmpb"),
+    "mnb": ("renlo_core", "xgain2.xmnb"),
+    "mi0": ("renlo_core", "xcomp.xmi0"),
+    "mrazc": ("renlo_core", "xcomp.xmrazc"),
+    "msen": ("renlo_core", "xcomp.xmsen"),
+    "mp": ("renlo_pass", "xmp"),
 }
+INSTANCE = {"renlo_core": "xcore", "renlo_pass": "xpass"}
+SCHEMATIC = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in INSTANCE]
 PARAMETERS = ("gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs",
               "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb",
               "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb")
 
-# Nets of renlo_comp that the MIM capacitors join, and the model's name for each group.
-# The R_AZC gate filter is left out, since the model holds GF at AC ground.
-MIM_GROUPS = {frozenset(("VSNS", "V1")): "cm", frozenset(("CQ", "VSS")): "cq", frozenset(("GF", "VSS")): None}
+# Nets of renlo_core that the MIM capacitors join, as a flattened netlist names them, and the model's name
+# for each group. The R_AZC gate filter and the guard's capacitor are left out, since the model holds GF
+# and D at AC ground.
+MIM_GROUPS = {frozenset(("VSNS", "V1")): "cm", frozenset(("xcomp_CQ", "VSS")): "cq",
+              frozenset(("xcomp_GF", "VSS")): None, frozenset(("VIN", "xgain2_D")): None}
 
 # Nets of the top level and of renlo_divider that are model nodes. Other top-level nets are AC ground.
 TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG"}
@@ -290,26 +293,20 @@ def build_network(op):
     network.capacitance("X", None, m1.branch("db"), "M1 Cdb")
     network.conductance("X", None, m1.gds, "M1 gds")
 
-    # Mirror M3 to M4 through the cascodes, sources on VIN.
-    # A cascode's source node, 1/(gm + gmbs + gds) to AC ground, degenerates the mirror device under it.
-    # The cut in gm is small in saturation and grows to tens of percent near triode.
-    m3, m4, m3c, m4c = d["m3"], d["m4"], d["m3c"], d["m4c"]
-    source3 = m3c.gm + m3c.gmbs + m3c.gds
-    source4 = m4c.gm + m4c.gmbs + m4c.gds
-    network.conductance("X", "VIN", (m3.gm + m3.gds * m3c.gds / source3) / (1 + m3.gds / source3), "M3 diode")
-    network.transconductance("V1", "VIN", "X", "VIN", m4.gm / (1 + m4.gds / source4), "M4 mirror")
-    for device in (m3, m4):
-        gate = device.branch("gs") + device.branch("gb") + device.branch("gd")
-        network.capacitance("X", "VIN", gate, f"{device.name} gate")
-    network.capacitance("X", "VIN", m3c.branch("db"), "M3C Cdb")
-    network.capacitance("X", None, m3c.branch("gd"), "M3C Cgd")
+    # Mirror M3 to M4, sources on VIN
+    m3, m4 = d["m3"], d["m4"]
+    network.conductance("X", "VIN", m3.gm + m3.gds, "M3 diode")
+    network.transconductance("V1", "VIN", "X", "VIN", m4.gm, "M4 mirror")
+    gates = sum(device.branch(pair) for device in (m3, m4) for pair in ("gs", "gb"))
+    network.capacitance("X", "VIN", gates, "mirror gates")
+    network.capacitance("X", "VIN", m3.branch("db"), "M3 Cdb")
+    network.capacitance("X", "V1", m4.branch("gd"), "M4 Cgd")
 
-    # Add stage 1's output conductance, M2's and the cascoded M4's
+    # Add stage 1's output conductance, M2's and M4's
     network.conductance("V1", None, m2.gds, "M2 gds")
-    network.conductance("V1", "VIN", m4.gds * m4c.gds / (source4 + m4.gds), "M4 cascoded gds")
+    network.conductance("V1", "VIN", m4.gds, "M4 gds")
     network.capacitance("V1", None, m2.branch("db") + m2.branch("gd"), "M2 drain")
-    network.capacitance("V1", "VIN", m4c.branch("db"), "M4C Cdb")
-    network.capacitance("V1", None, m4c.branch("gd"), "M4C Cgd")
+    network.capacitance("V1", "VIN", m4.branch("db"), "M4 Cdb")
 
     # Stamp stage 2, M7 into the M8 diode and M9 into VG
     d["m7"].stamp(network, "N8", "V1", "VIN", "VIN")
@@ -467,22 +464,38 @@ class TopLevel:
     mims: list
     wires: list
     resistors: list
+    fingers: dict
 
 
-# Find Cm and Cq units in renlo_comp by the nets each MIM capacitor joins
-def mim_units(netlists):
-    path = defining(netlists, "renlo_comp")
+# Find the Cm and Cq units in the simulated core by the nets that each MIM capacitor joins
+def mim_units(simulated):
     units = []
-    for line in subckt_lines(path, "renlo_comp")[1:]:
-        words = line.split()
-        if len(words) >= 4 and words[0].lower().startswith("x") and words[3] == "sky130_fd_pr__cap_mim_m3_1":
-            nets = frozenset(words[1:3])
-            if nets not in MIM_GROUPS:
-                raise NodalError(f"{path}: MIM capacitor {words[0]} joins {words[1]} and {words[2]}, "
-                                 "which the model does not know")
-            if MIM_GROUPS[nets]:
-                units.append((words[0].lower(), MIM_GROUPS[nets]))
+    for device in flatten(simulated, "renlo_core"):
+        if device.model != "cap_mim_m3_1":
+            continue
+        nets = frozenset(device.nets[:2])
+        if nets not in MIM_GROUPS:
+            raise NodalError(f"renlo_core: MIM capacitor {device.path} joins {' and '.join(sorted(nets))}, "
+                             "which the model does not know")
+        if MIM_GROUPS[nets]:
+            units.append((device.path, MIM_GROUPS[nets]))
     return units
+
+
+# Find each device's fingers in the simulated netlists, by model and terminal nets
+def device_fingers(simulated):
+    schematic = read(SCHEMATIC)
+    fingers = {}
+    for cell in sorted({cell for cell, _ in DEVICES.values()}):
+        matches = {match.name: match for match in lookup(flatten(schematic, cell), flatten(simulated, cell))}
+        for name, (owner, path) in DEVICES.items():
+            if owner != cell:
+                continue
+            if path not in matches:
+                raise NodalError(f"{cell}: the schematic has no MOS device {path}")
+            match = matches[path]
+            fingers[name] = (match.model, [f"{INSTANCE[cell]}.{finger}" for finger in match.paths])
+    return fingers
 
 
 # Read the wire loads, the link and the divider's poly units from the top level
@@ -508,7 +521,8 @@ def top_level(netlists):
             resistors += divider_units(netlists, name, words[1:4])
     if not any(unit.label.startswith("divider") for unit in resistors):
         raise NodalError(f"{path}: no renlo_divider instance")
-    return TopLevel(mims=mim_units(netlists), wires=wires, resistors=resistors)
+    simulated = read(netlists)
+    return TopLevel(mims=mim_units(simulated), wires=wires, resistors=resistors, fingers=device_fingers(simulated))
 
 
 def divider_units(netlists, instance, connections):
@@ -537,11 +551,12 @@ def divider_units(netlists, instance, connections):
 
 def probes(top):
     listed = []
-    for name, (path, model) in DEVICES.items():
+    for name, (model, paths) in top.fingers.items():
         for parameter in PARAMETERS:
-            listed.append(((name, parameter), f"@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"))
+            for path in paths:
+                listed.append(((name, parameter), f"@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"))
     for name, _ in top.mims:
-        listed.append((("mim", name), f"@c.xdut.xcore.xcomp.{name}.c1[capacitance]"))
+        listed.append((("mim", name), f"@c.xdut.xcore.{name}.c1[capacitance]"))
     for name, _ in top.wires:
         listed.append((("wire", name), f"@c.xdut.{name}[capacitance]"))
     for unit in top.resistors:
@@ -583,7 +598,10 @@ def parse_prints(text, listed):
                 printed[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 pass
-    values = {key: printed[probe.lower()] for key, probe in listed if probe.lower() in printed}
+    values = {}
+    for key, probe in listed:
+        if probe.lower() in printed:
+            values[key] = values.get(key, 0.0) + printed[probe.lower()]
     missing = [probe for key, probe in listed if probe.lower() not in printed]
     return values, missing
 
@@ -683,7 +701,7 @@ def main(argv=None):
             results.append(analyse(op, load, True))
             if arguments.no_cq:
                 results.append(analyse(op, load, False))
-    except (NodalError, MarginError) as error:
+    except (NodalError, MarginError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

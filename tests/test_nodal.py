@@ -110,8 +110,10 @@ def fake_top_level():
     divider = [nodal.Resistor(f"xdiv.xr{k}", ends, f"divider XR{k}") for k, ends in
                enumerate(((None, "divider TAP1", None), ("divider TAP1", "FB", None), ("FB", "LOAD", None)), start=1)]
     link = nodal.Resistor("xlink", ("PIN", "LOAD", None), "xlink")
+    fingers = {name: ("pfet_g5v0d10v5", [f"xcore.x{name}"]) for name in nodal.DEVICES}
+    fingers["mp"] = ("pfet_g5v0d10v5", ["xpass.x1", "xpass.x2"])
     return nodal.TopLevel(mims=[("xcm1", "cm"), ("xcm2", "cm"), ("xcq1", "cq")],
-                          wires=[("cwvg", "VG"), ("cwsns", "LOAD")], resistors=divider + [link])
+                          wires=[("cwvg", "VG"), ("cwsns", "LOAD")], resistors=divider + [link], fingers=fingers)
 
 
 def fake_values(top):
@@ -126,7 +128,7 @@ def fake_values(top):
     for key, _ in nodal.probes(top):
         owner, item = key
         if owner in nodal.DEVICES:
-            values[key] = device[item]
+            values[key] = device[item] * len(top.fingers[owner][1])
         elif owner == "mim":
             values[key] = 1.25e-12
         elif owner == "wire":
@@ -174,6 +176,16 @@ def test_unprinted_probe_is_reported_missing():
     values, missing = nodal.parse_prints(text, listed)
     assert values == {("mp", "gm"): 1.234e-02}
     assert missing == [listed[1][1]]
+
+
+def test_fingers_are_summed():
+    listed = [(("mp", "gm"), "@m.xdut.xpass.x1.msky130_fd_pr__pfet_g5v0d10v5[gm]"),
+              (("mp", "gm"), "@m.xdut.xpass.x2.msky130_fd_pr__pfet_g5v0d10v5[gm]")]
+    text = ("@m.xdut.xpass.x1.msky130_fd_pr__pfet_g5v0d10v5[gm] = 1.0e-03\n"
+            "@m.xdut.xpass.x2.msky130_fd_pr__pfet_g5v0d10v5[gm] = 3.0e-03\n")
+    values, missing = nodal.parse_prints(text, listed)
+    assert values == {("mp", "gm"): pytest.approx(4.0e-03)}
+    assert missing == []
 
 
 def test_corner_library_swaps_passives():

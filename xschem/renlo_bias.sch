@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 350 -530 0 0 {name=l56 sig_type=std_logic lab=RMID}
 C {devices/lab_pin.sym} 350 -470 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 330 -500 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {RB1 and RB2, 2 x 80 um at W = 0.35, make 161 kohm and set 0.49 uA.
-They share the width of RO1 to RO8, so that the offset on PC
+They share the width of RO1 to RO6, so that the offset on PC
 tracks the bias over the corners.} 700 -540 0 0 0.2 0.2 {}
 T {NB output} 2200 -1640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -1500 0 0 {name=MP3A
@@ -427,30 +427,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2450 -730 0 0 {name=l94 sig_type=std_logic lab=OFFSET5}
-C {devices/lab_pin.sym} 2450 -670 0 0 {name=l95 sig_type=std_logic lab=OFFSET6}
+C {devices/lab_pin.sym} 2450 -670 0 0 {name=l95 sig_type=std_logic lab=OFFSET}
 C {devices/lab_pin.sym} 2430 -700 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2700 -700 0 0 {name=RO7
-W=0.35
-L=196
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2700 -730 0 0 {name=l97 sig_type=std_logic lab=OFFSET6}
-C {devices/lab_pin.sym} 2700 -670 0 0 {name=l98 sig_type=std_logic lab=OFFSET7}
-C {devices/lab_pin.sym} 2680 -700 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2950 -700 0 0 {name=RO8
-W=0.35
-L=196
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2950 -730 0 0 {name=l100 sig_type=std_logic lab=OFFSET7}
-C {devices/lab_pin.sym} 2950 -670 0 0 {name=l101 sig_type=std_logic lab=OFFSET}
-C {devices/lab_pin.sym} 2930 -700 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {RO1 to RO8, 8 x 196 um at W = 0.35, make 1.57 Mohm and drop 0.69 V
-at 0.44 uA. The drop grows from ss_cold to ff_hot as the core mirror's
-saturation voltage does, which keeps that mirror 0.24 V to 0.41 V clear of its edge over every
-corner and supply.} 3200 -820 0 0 0.2 0.2 {}
+T {RO1 to RO6, 6 x 196 um at W = 0.35, make 1.18 Mohm and drop about 0.52 V
+at 0.44 uA. Eight units left MC2 78 mV from its edge at ff_hot and MNPC1 5 mV
+at ff, 105 C and 2.3 V; six keep every mirror and cascode here over 100 mV
+clear at every corner and crossing.} 3200 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -500 0 0 {name=MPC
 L=4
 W=4.8

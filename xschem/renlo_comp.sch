@@ -5,15 +5,24 @@ V {}
 S {}
 E {}
 T {Renlo compensation and R_AZC control} -200 -260 0 0 0.5 0.5 {}
-T {Cm 4.5 pF from the sensed output to V1;
-with gm1 it sets the main loop zero near 0.85 MHz} -40 -200 0 0 0.2 0.2 {}
-T {Cq 2 pF and R_AZC from V1 to quiet VSS form a lead
-at 1/(R_AZC Cq) that damps the light-load pair} 520 -200 0 0 0.2 0.2 {}
-T {R_AZC, body on its source so that it
-matches MR; about 60 kohm at 50 uA} 560 40 0 0 0.2 0.2 {}
-T {M_SEN, 1:1000 copy of the pass device} -40 160 0 0 0.2 0.2 {}
-T {sensed copy 1:1, subtracted from I0} 240 280 0 0 0.2 0.2 {}
-T {I0 2 uA from PB} 540 160 0 0 0.2 0.2 {}
+T {Cm 4.5 pF, top plate on quiet V1 and bottom plate on
+VSNS; with gm1 it sets the main loop zero near 0.85 MHz} -40 -200 0 0 0.2 0.2 {}
+T {Cq 4.5 pF (four units of Cm's size, one array) and R_AZC
+from V1 to quiet VSS form a lead at 1/(R_AZC Cq) that damps
+the light-load pair; 4.5 pF rather than 2 pF gives 56 deg at
+ff_hot and 50 uA in place of 50} 520 -200 0 0 0.2 0.2 {}
+T {R_AZC 2/1, body on its source so that it matches MR;
+48 to 61 kohm at 50 uA where the margin rests on it,
+open at ss and low supply, where V1 sits a PMOS Vsg
+too low for it} 560 40 0 0 0.2 0.2 {}
+T {M_SEN, one 1 um finger at the pass device's L; its drain
+sits near 0.7 V, not at VOUT, so it carries 1/130 to 1/145
+of the pass current at 50 uA and 1/725 to 1/780 at 10 mA} -40 160 0 0 0.2 0.2 {}
+T {MSD and MSM 4/2, a 1:1 copy subtracted from I0; L 2
+keeps them clear of the short-channel bins} 240 280 0 0 0.2 0.2 {}
+T {I0 2 uA from PB, used up by the sensed copy near 0.5 mA;
+MAD and MAM 2/4 are NB-unit devices, so A mirrors I0 less
+the copy into GR at a unit's density} 540 160 0 0 0.2 0.2 {}
 T {MLV copies M7 at its light-load density, so SR
 sits at V1's level there and above it at heavy load} 860 160 0 0 0.2 0.2 {}
 T {MR replica, same W/L and body as R_AZC} 860 300 0 0 0.2 0.2 {}
@@ -28,23 +37,29 @@ C {ipin.sym} -160 -20 0 0 {name=p5 lab=VG}
 C {ipin.sym} -160 10 0 0 {name=p6 lab=NB}
 C {ipin.sym} -160 40 0 0 {name=p7 lab=PB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CM1 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -150 0 1 {name=l1 lab=VSNS}
-C {lab_pin.sym} 0 -90 0 1 {name=l2 lab=V1}
+C {lab_pin.sym} 0 -150 0 1 {name=l1 lab=V1}
+C {lab_pin.sym} 0 -90 0 1 {name=l2 lab=VSNS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -120 0 0 {name=CM2 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 -150 0 1 {name=l3 lab=VSNS}
-C {lab_pin.sym} 100 -90 0 1 {name=l4 lab=V1}
+C {lab_pin.sym} 100 -150 0 1 {name=l3 lab=V1}
+C {lab_pin.sym} 100 -90 0 1 {name=l4 lab=VSNS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -120 0 0 {name=CM3 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -150 0 1 {name=l5 lab=VSNS}
-C {lab_pin.sym} 200 -90 0 1 {name=l6 lab=V1}
+C {lab_pin.sym} 200 -150 0 1 {name=l5 lab=V1}
+C {lab_pin.sym} 200 -90 0 1 {name=l6 lab=VSNS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -120 0 0 {name=CM4 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -150 0 1 {name=l7 lab=VSNS}
-C {lab_pin.sym} 300 -90 0 1 {name=l8 lab=V1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -120 0 0 {name=CQ1 model=cap_mim_m3_1 W=25 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -150 0 1 {name=l7 lab=V1}
+C {lab_pin.sym} 300 -90 0 1 {name=l8 lab=VSNS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -120 0 0 {name=CQ1 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -150 0 1 {name=l9 lab=CQ}
 C {lab_pin.sym} 600 -90 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=CQ2 model=cap_mim_m3_1 W=25 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=CQ2 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -150 0 1 {name=l11 lab=CQ}
 C {lab_pin.sym} 700 -90 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CQ3 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -150 0 1 {name=l70 lab=CQ}
+C {lab_pin.sym} 800 -90 0 1 {name=l71 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -120 0 0 {name=CQ4 model=cap_mim_m3_1 W=25 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -150 0 1 {name=l72 lab=CQ}
+C {lab_pin.sym} 900 -90 0 1 {name=l73 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 20 0 0 {name=MRAZC L=1 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -10 0 1 {name=l13 lab=V1}
 C {lab_pin.sym} 580 20 0 0 {name=l14 lab=GF}
@@ -102,3 +117,21 @@ C {lab_pin.sym} 1080 300 0 0 {name=l55 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 440 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 410 0 1 {name=l56 lab=GF}
 C {lab_pin.sym} 1100 470 0 1 {name=l57 lab=VSS}
+T {GR clamp: MCL sources current into GR when the
+MLV-MR stack runs out of headroom (ss, cold, low VIN),
+so that MAM and MFL stay saturated; R_AZC is open then} 1400 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MCLP L=4 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l58 lab=VIN}
+C {lab_pin.sym} 1380 0 0 0 {name=l59 lab=PB}
+C {lab_pin.sym} 1420 30 0 1 {name=l60 lab=VC}
+C {lab_pin.sym} 1420 0 0 1 {name=l61 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 120 0 0 {name=MCLD L=4 W=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 90 0 1 {name=l62 lab=VC}
+C {lab_pin.sym} 1380 120 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1420 150 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 1420 120 0 1 {name=l65 lab=VC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 120 0 0 {name=MCL L=2 W=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 90 0 1 {name=l66 lab=VIN}
+C {lab_pin.sym} 1580 120 0 0 {name=l67 lab=VC}
+C {lab_pin.sym} 1620 150 0 1 {name=l68 lab=GR}
+C {lab_pin.sym} 1620 120 0 1 {name=l69 lab=VSS}

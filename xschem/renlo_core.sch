@@ -13,7 +13,6 @@ C {ipin.sym} -300 -50 0 0 {name=p4 lab=FB}
 C {iopin.sym} -300 -20 0 0 {name=p5 lab=VSNS}
 C {opin.sym} -300 10 0 0 {name=p6 lab=VG}
 C {ipin.sym} -300 40 0 0 {name=p7 lab=NB}
-C {ipin.sym} -300 70 0 0 {name=p8 lab=PC}
 C {renlo_ota.sym} 0 0 0 0 {name=xota}
 C {lab_pin.sym} 0 -90 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} 0 90 0 1 {name=l2 lab=VSS}
@@ -21,7 +20,6 @@ C {lab_pin.sym} -80 -40 0 0 {name=l3 lab=REF}
 C {lab_pin.sym} -80 -10 0 0 {name=l4 lab=FB}
 C {lab_pin.sym} 80 0 0 1 {name=l5 lab=V1}
 C {lab_pin.sym} -80 40 0 0 {name=l6 lab=NB}
-C {lab_pin.sym} -80 70 0 0 {name=l7 lab=PC}
 C {renlo_gain2.sym} 400 0 0 0 {name=xgain2}
 C {lab_pin.sym} 400 -90 0 1 {name=l8 lab=VIN}
 C {lab_pin.sym} 400 90 0 1 {name=l9 lab=VSS}

@@ -11,8 +11,9 @@ T {1:4 mirror, so M7 carries a quarter of
 stage 2 current and quiescent stays low} 40 280 0 0 0.2 0.2 {}
 T {replica load, 1:12.5 of the pass device, so
 VG's pole follows the load} 640 -40 0 0 0.2 0.2 {}
-T {15 uA beside M10 lifts stage 2 gain to about 4.7
-at 50 uA, where the Miller loop sets the margin} 640 100 0 0 0.2 0.2 {}
+T {MFIX 80/4, 10 uA beside M10 at typical, lifts stage 2 gain,
+(I10 + Ifix)/I10, to 4.0 at 50 uA (2.1 at ss_cold, 5.9 at ff_hot),
+where the Miller loop sets the margin} 640 100 0 0 0.2 0.2 {}
 T {PB reference, 1 uA from one NB unit} 340 380 0 0 0.2 0.2 {}
 T {power-on guard: the L 80 chain gated by NB pulls D up
 while NB is dead and gives under 0.3 uA once it is up,
@@ -20,7 +21,15 @@ against 1 uA in MGN at every corner and supply. DB follows, and MGU and MGV hold
 V1 and VG at VIN, so that the pass device stays off and
 the loop starts from that state once the bias is up.
 CGU lifts D with VIN on a fast ramp, before the
-chain can} 840 560 0 0 0.2 0.2 {}
+chain can
+MGN2 1/1 holds DB low while D is high. Once D falls,
+MGP5, a 0.42/8 source on PB of about 20 nA, charges CDB
+(0.3 pF), so the guard lets go 5 to 7 us after NB is up:
+a 10 us supply ramp is over by then, and the loop does not
+have to track it with Cm and Cq on V1. MGU 2/1 and MGV 4/0.5
+only need to win against stage 1's and stage 2's bias
+currents while NB is dead, so they are small to keep V1's
+and VG's capacitance low} 840 560 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -140 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -160 -110 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -160 -80 0 0 {name=p3 lab=V1}
@@ -47,7 +56,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=VG}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 140 0 0 {name=MFIX L=4 W=120 nf=6 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 140 0 0 {name=MFIX L=4 W=80 nf=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 110 0 1 {name=l17 lab=VIN}
 C {lab_pin.sym} 580 140 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 620 170 0 1 {name=l19 lab=VG}
@@ -92,9 +101,9 @@ C {lab_pin.sym} 1020 450 0 1 {name=l41 lab=DB}
 C {lab_pin.sym} 980 480 0 0 {name=l42 lab=D}
 C {lab_pin.sym} 1020 510 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 360 0 0 {name=MGP5 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 360 0 0 {name=MGP5 L=8 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 1 {name=l45 lab=VIN}
-C {lab_pin.sym} 980 360 0 0 {name=l46 lab=NB}
+C {lab_pin.sym} 980 360 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 1020 390 0 1 {name=l47 lab=DB}
 C {lab_pin.sym} 1020 360 0 1 {name=l48 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 240 0 0 {name=MGU L=1 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -110,3 +119,6 @@ C {lab_pin.sym} 1220 360 0 1 {name=l56 lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 480 0 0 {name=CGU model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 520 510 0 1 {name=l66 lab=D}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CDB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 450 0 1 {name=l67 lab=DB}
+C {lab_pin.sym} 1100 510 0 1 {name=l68 lab=VSS}

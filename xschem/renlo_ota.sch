@@ -6,8 +6,8 @@ S {}
 E {}
 T {Renlo stage 1} -200 -200 0 0 0.5 0.5 {}
 T {mirror, L 4 for matching, 2.5 uA each} 440 -20 0 0 0.2 0.2 {}
-T {cascodes raise stage 1 gain; L 4 keeps impact
-ionisation current out of the mirror at ff_hot} 440 100 0 0 0.2 0.2 {}
+T {no cascode: the native M2's output resistance sets
+stage 1 gain, and V1 may sit a full Vsg under VIN} 440 100 0 0 0.2 0.2 {}
 T {native pair, L 2 keeps DIBL offset under 2 mV,
 W 20 in weak inversion, gm about 70 uS at 2.5 uA} 440 280 0 0 0.2 0.2 {}
 T {tail 5 uA, five NB units; sets gm1 and so
@@ -18,27 +18,16 @@ C {ipin.sym} -160 -80 0 0 {name=p3 lab=REF}
 C {ipin.sym} -160 -50 0 0 {name=p4 lab=FB}
 C {opin.sym} -160 -20 0 0 {name=p5 lab=V1}
 C {ipin.sym} -160 10 0 0 {name=p6 lab=NB}
-C {ipin.sym} -160 40 0 0 {name=p7 lab=PC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=X}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S3}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=X}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M4 L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=X}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=S4}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=V1}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=M3C L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l9 lab=S3}
-C {lab_pin.sym} -20 120 0 0 {name=l10 lab=PC}
-C {lab_pin.sym} 20 150 0 1 {name=l11 lab=X}
-C {lab_pin.sym} 20 120 0 1 {name=l12 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 120 0 0 {name=M4C L=4 W=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 90 0 1 {name=l13 lab=S4}
-C {lab_pin.sym} 280 120 0 0 {name=l14 lab=PC}
-C {lab_pin.sym} 320 150 0 1 {name=l15 lab=V1}
-C {lab_pin.sym} 320 120 0 1 {name=l16 lab=VIN}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 300 0 0 {name=M1 L=2 W=20 nf=2 model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=X}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=FB}
