@@ -1,18 +1,24 @@
 # Renlo build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEM ?= xschem
+MAGIC ?= magic
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG ?= signoff/renlo.toml
 BENCH ?= startup
 CORNER ?= tt
 
 CELLS := renlo_ota renlo_gain2 renlo_comp renlo_core renlo_pass renlo_bias renlo_divider
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := renlo_ota renlo_gain2 renlo_comp renlo_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sim signoff test nodal clean
+.PHONY: all netlists layout picture sim signoff test nodal crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,17 +30,39 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 build/netlist/renlo_core.spice: xschem/renlo_ota.sch xschem/renlo_gain2.sch xschem/renlo_comp.sch
 
-sim: netlists
+# The core is drawn from its blocks' scripts in one Magic session, so that the generated device cells
+# of the three blocks never share a name.
+layout: build/layout/renlo_core.gds
+
+build/layout/renlo_core.gds: layout/build.tcl layout/common.tcl $(foreach cell,$(DRAWN),layout/$(cell)/$(cell).tcl)
+	@mkdir -p build/layout
+	CELLS="$(DRAWN)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/layout/renlo_core.log 2>&1 \
+		|| { tail -20 build/layout/renlo_core.log; exit 1; }
+	@grep -E '^(layout|renlo_)' build/layout/renlo_core.log
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Draw the committed picture of the core
+picture: layout
+	$(PYTHON_EXE) layout/png.py build/layout/renlo_core.gds doc/layout.png
+
+sim: netlists layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
-	$(SIGNOFF) run $(CONFIG)
+# Run every configuration, and fail if any of them fails
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 nodal:
 	$(PYTHON) -m renlo.nodal
+
+# Run each block's shortest benches at the corner crossings, outside CI
+crossings: netlists layout
+	$(PYTHON) -m renlo.crossings
 
 clean:
 	rm -rf build

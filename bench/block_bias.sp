@@ -16,22 +16,18 @@ xbias vinbias 0 nb pc renlo_bias
 vprobe probe 0 1
 xprobe probe nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Load NB and PC like the next stage, with a 2x unit sink and a 2.5 uA
-* sink under a cascoded PMOS diode
+* Load NB like the next stage, with a 2x unit sink and the 2.5 uA of a
+* stage 1 half; PC stays inside the block
 xsink vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror mirror gate vin vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode gate pc mirror vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload gate nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload vin nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
-save v(vin) v(mirror) v(gate) i(vsupply)
+save v(vin) i(vsupply)
 + @m.xbias.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xbias.xmsuc.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xmirror.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-+ @m.xcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 
 * Ramp VIN and let the bias settle for 60 us
 let tstop = tramp + 60u
@@ -45,15 +41,11 @@ let istart = @m.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let istartc = @m.xbias.xmsuc.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let inb = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let iq = i(vsupply) * 1e6
-let mirror_margin = v(vin) - v(mirror) - @m.xmirror.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let cascode_margin = v(mirror) - v(gate) - @m.xcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 meas tran ibias_ua find ibias at=$&tstop
 meas tran istart_ua find istart at=$&tstop
 meas tran istartc_ua find istartc at=$&tstop
 meas tran inb_ua find inb at=$&tstop
 meas tran iq_ua find iq at=$&tstop
-meas tran v_pc_margin find mirror_margin at=$&tstop
-meas tran v_cascode_margin find cascode_margin at=$&tstop
 meas tran inb_peak_ua max inb
 
 * Flag the zero-current state, else time the start-up

@@ -145,3 +145,92 @@ Second reading
      - droop_pct is the magnitude of the change. pm_error_deg must be the magnitude of the model's
        error when the model bench is built.
      - ``tests/test_dropout_measure.py`` (unequal outputs in both orders); pending (model)
+
+Review of the schematic core before layout
+------------------------------------------
+
+A review of the schematic regulator read its netlists and operating points and ran the benches at more
+loads, corners and crossings than the sign-off rows ask for. Its cases were rerun before any change. Each
+row names the run that shows the fix, on the schematic unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The stage-1 output cascode M4C is in triode at ff_hot and 50 uA (Vds - Vdsat of -244 mV at 3.6 V and
+       -164 mV at ff, 105 C and 2.3 V), because V1 sits a PMOS Vsg under VIN.
+     - serious
+     - The stage-1 cascodes were removed (``doc/notes/stage1-cascode.rst``). Every saturated device of the
+       core and the bias block keeps at least 100 mV; start-up, guard, triode and comparator devices are
+       listed as exceptions in ``renlo/operating.py``.
+     - operating bench and row ``saturation`` (at least 100 mV) at tt, ss_cold and ff_hot, 50 uA and 10 mA;
+       the same bench at the crossings (``doc/crossings.rst``)
+   * - 2
+     - R_AZC's control collapses at ss_cold and 2.3 V: GR and GF at 18 mV, MAM and MFL in triode, R_AZC
+       750 kohm, set by V1 rather than by the replica.
+     - serious
+     - R_AZC stays on V1 and is open at ss and low supply, where V1 is too low for it. A clamp (MCLP, MCLD,
+       MCL) holds GR at or above about 0.28 V, so MAM and MFL stay saturated. The margin there does not rest
+       on R_AZC: 53.6 degrees at ss_cold and 50 uA with and without Cq. Where it does rest on it, R_AZC reads
+       48 to 61 kohm at 50 uA (``doc/notes/razc-control-headroom.rst``).
+     - rows ``razc_window`` (30 to 90 kohm at tt and ff_hot) and ``saturation``;
+       ``python3 -m renlo.nodal --corner ss_cold --no-cq``
+   * - 3
+     - M_SEN is not a 1:1000 copy: 1:130 at 50 uA to 1:775 at 10 mA, with 0.85 V more drop than the pass
+       device, and I0 is used up between 0.5 mA and 1 mA.
+     - moderate
+     - Kept and documented as it is, since the copy need only rise with the load and open R_AZC below 1 mA
+       (``doc/notes/sense-ratio.rst``, schematic comment).
+     - operating bench figures ``sense_ratio_50u`` and ``sense_ratio_10m``
+   * - 4
+     - Quiescent current over 50 uA away from typical: 51.0 uA at ff_hot, 52.5 uA at ff, 105 C and 2.3 V.
+     - serious
+     - MFIX went from 120/4 to 80/4 and Cq from 2 pF to 4.5 pF, which restores the light-load margin. The
+       budget for each corner is in ``doc/core.rst``. NB's spread over corners was kept.
+     - row ``quiescent_corners`` (iq bench at 2.3 V and 3.6 V, every corner, at most 50 uA); psrr at ss_cold
+       and the loop at ff_hot and 50 uA with 20 samples in the sign-off run
+   * - 5
+     - The PC generator nears collapse at ff, 105 C and 2.3 V (MNPC1 5 to 8 mV from triode), and the bias
+       cascode MC2 has 78 mV at ff_hot.
+     - moderate
+     - The PC string is six units rather than eight (``doc/notes/pc-offset.rst``). MNPC2 is the lower half
+       of a stacked sink and works in triode by design.
+     - row ``saturation``; operating bench at the crossings
+   * - 6
+     - The margin at ff_hot and 50 uA is 49.4 degrees nominal, and mean - 3 sigma of 20 samples 45.2 degrees,
+       with nothing left for extraction.
+     - serious
+     - Cq of 4.5 pF gives 56.3 degrees nominal on the schematic.
+     - row ``phase_margin_mismatch`` (20 fixed-seed samples, mean - 3 sigma, at least 45 degrees at ff_hot,
+       the sizing case)
+   * - 7
+     - The step bench misses the output's rebound after the load is released (1.7437 V at ss_cold).
+     - moderate
+     - ``dip_mv`` and ``peak_mv`` are the largest deviations of each sign in either window
+       (``doc/notes/step-measurement.rst``).
+     - ``tests/test_step_measure.py`` (unequal deviations in both orders, and a rebound)
+   * - 8
+     - ``bench/psrr.sp`` prints "Error" on a dead bias and goes on.
+     - minor
+     - Every bias check in the benches ends the run with a non-zero exit (``doc/notes/bench-checks.rst``).
+     - a deliberately broken copy of the psrr bench failed its run in ``signoff sim``
+   * - 9
+     - Documents claim a stage-2 gain of about 4.7, a reference pull-down of about 25 nA and a 1:1000 sense
+       copy, and several devices have no written reason for their size.
+     - minor
+     - Restated from the operating bench: stage-2 gain 4.0 at tt, 2.1 at ss_cold and 5.9 at ff_hot with
+       MFIX at 80/4; the pull-down 48, 30 and 72 nA (up to 4.3 mV at the output); the sense ratio of row 3.
+       The schematics give reasons for MAD, MAM, MSD, MSM, MGN2, MGP5, MGU, MGV and MRAZC.
+     - operating bench figures ``stage2_gain_50u`` and ``ref_pulldown_50u_na``
+   * - 10
+     - Benches and the nodal model that read a device by its instance name stop once the core is extracted.
+     - serious
+     - Device values are read through ``renlo/netlist.py``, which finds a device in the simulated netlist by
+       its model and terminal nets and sums its fingers. No bench reads a core device by name.
+     - ``tests/test_netlist.py`` on an extracted-style netlist; the sign-off run on the extracted core

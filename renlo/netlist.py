@@ -144,8 +144,9 @@ def flatten(subckts, cell, prefix="", netmap=None):
     return devices
 
 
+# Net names are compared without case, since an extraction writes them in lower case
 def mos_key(device):
-    terminals = device.terminals
+    terminals = {name: net.lower() for name, net in device.terminals.items()}
     return device.model, frozenset((terminals["d"], terminals["s"])), terminals["g"], terminals["b"]
 
 

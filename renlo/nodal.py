@@ -50,8 +50,9 @@ PARAMETERS = ("gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs",
 # Nets of renlo_core that the MIM capacitors join, as a flattened netlist names them, and the model's name
 # for each group. The R_AZC gate filter and the guard's capacitor are left out, since the model holds GF
 # and D at AC ground.
-MIM_GROUPS = {frozenset(("VSNS", "V1")): "cm", frozenset(("xcomp_CQ", "VSS")): "cq",
-              frozenset(("xcomp_GF", "VSS")): None, frozenset(("VIN", "xgain2_D")): None}
+MIM_GROUPS = {frozenset(("vsns", "v1")): "cm", frozenset(("xcomp_cq", "vss")): "cq",
+              frozenset(("xcomp_gf", "vss")): None, frozenset(("vin", "xgain2_d")): None,
+              frozenset(("xgain2_db", "vss")): None, frozenset(("vss",)): None}
 
 # Nets of the top level and of renlo_divider that are model nodes. Other top-level nets are AC ground.
 TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG"}
@@ -473,7 +474,7 @@ def mim_units(simulated):
     for device in flatten(simulated, "renlo_core"):
         if device.model != "cap_mim_m3_1":
             continue
-        nets = frozenset(device.nets[:2])
+        nets = frozenset(net.lower() for net in device.nets[:2])
         if nets not in MIM_GROUPS:
             raise NodalError(f"renlo_core: MIM capacitor {device.path} joins {' and '.join(sorted(nets))}, "
                              "which the model does not know")

@@ -43,10 +43,17 @@ def test_pair_sides_are_kept_apart():
     assert found["xpair.xm4"].paths == ["x6"]
 
 
+# An extraction writes its nets in lower case
+def test_nets_match_without_case():
+    found = matches()
+    assert found["xpair.xmt"].paths == ["x7"]
+    assert found["xbuf.xmf"].paths == ["x8", "x9", "x10"]
+
+
 def test_missing_device_is_an_error():
-    text = (CASES / "lookup_extracted.spice").read_text().replace("X7 xpair_TAIL NB", "X7 xpair_TAIL VSS")
+    text = (CASES / "lookup_extracted.spice").read_text().replace("X7 xpair_tail nb", "X7 xpair_tail VSS")
     schematic = flatten(read([CASES / "lookup_schematic.spice"]), "cell")
-    with pytest.raises(NetlistError, match="gate on NB") as error:
+    with pytest.raises(NetlistError, match="gate on nb") as error:
         lookup(schematic, flatten(parse(text), "cell"))
     print(error.value)
 
