@@ -1,7 +1,7 @@
 Bias and feedback divider
 =========================
 
-Two leaf cells sit beside the core. ``renlo_bias`` gives the core its NMOS sink gate NB and its PMOS cascode gate PC, and ``renlo_divider`` returns a third of the sensed output to the feedback input. Both are xschem schematics in ``xschem/``.
+Two leaf cells sit beside the core. ``renlo_bias`` gives the core its NMOS sink gate NB, and ``renlo_divider`` returns a third of the sensed output to the feedback input. Both are xschem schematics in ``xschem/``.
 
 Bias
 ----
@@ -15,7 +15,7 @@ Port  Direction  Use
 VIN   supply     2.3 V to 3.6 V
 VSS   ground     quiet ground
 NB    output     gate of L = 4 NMOS sinks, which carry W/2 uA each
-PC    output     gate of the PMOS cascodes under the core's W/L = 8/4 mirrors
+PC    output     gate of the block's own PMOS cascodes; it no longer reaches the core
 ====  =========  ===========================================================
 
 Circuit
@@ -25,7 +25,7 @@ The core of the cell is a beta multiplier whose NMOS pair works in weak inversio
 
 MP1 and MP2 mirror the current, and MP3A and MP3B send twice its value into MNB. MNB is the reference device itself (W/L = 2/4 at 1 uA), so any L = 4 sink on NB carries W/2 uA.
 
-PC comes from a PMOS stack on VIN. RO1 to RO8 drop a PTAT voltage of about 0.69 V, and MPC, a copy of the core's 8/4 cascode at a third of its current density, sits below them as a diode. Two reference devices in series, MNPC1 and MNPC2, sink the stack current from NB. A core cascode on PC then holds its mirror's drain about one RO drop below VIN. That drop grows from ss_cold to ff_hot as the mirror's saturation voltage does, so the margin stays inside its window over corners and supply. The same line cascodes MP1, MP2, MP3A and MP3B through the 8/4 devices MC1, MC2, MC3A and MC3B, which brings the line sensitivity of the bias to about 1 % from 2.3 V to 3.6 V.
+PC comes from a PMOS stack on VIN. RO1 to RO6 drop a PTAT voltage of about 0.52 V, and MPC, an 8/4 cascode copy at a third of its current density, sits below them as a diode. Two reference devices in series, MNPC1 and MNPC2, sink the stack current from NB, and MNPC2, the lower one, works in triode under MNPC1. PC cascodes MP1, MP2, MP3A and MP3B through the 8/4 devices MC1, MC2, MC3A and MC3B, which brings the line sensitivity of the bias to about 1 % from 2.3 V to 3.6 V. The string was eight units long while PC also fed the core's stage-1 cascodes. With those gone, six units keep the diode-side cascode MC2 and the stack sink MNPC1 over 100 mV from triode at ff_hot and at ff, 105 C and 2.3 V (``doc/notes/pc-offset.rst``).
 
 At low current the RO drop is small and PC leaves these mirrors little headroom, so the loop can stall in a starved state. The start-up therefore does two things. It injects current into NGATE, and it holds PC at VSS until the loop carries a good part of its final current.
 
@@ -49,8 +49,8 @@ MC1, MC2            pfet  8/4           cascodes on PC, clear of the L = 2 bins
 MP3A, MP3B          pfet  2 x 4/8       twice the reference current into MNB
 MC3A, MC3B          pfet  2 x 8/4       cascodes on PC
 MNB                 nfet  2/4           the reference device, makes NB
-RO1 to RO8          poly  8 x 0.35/196  1.57 Mohm, the PTAT offset of PC
-MPC                 pfet  4.8/4         copy of the core cascode
+RO1 to RO6          poly  6 x 0.35/196  1.18 Mohm, the PTAT offset of PC
+MPC                 pfet  4.8/4         copy of an 8/4 cascode
 MNPC1, MNPC2        nfet  2 x 2/4       stack sink of 0.44 uA on NB
 MSP1 to MSP8        pfet  8 x 0.42/20   weak pull-up of START
 CSU                 MIM   7 x 7         couples START to VIN on fast ramps
@@ -65,46 +65,31 @@ RB and RO share one width, so their ratio, and with it the PC offset, tracks the
 Results
 ~~~~~~~
 
-Each figure below is from ``bench/block_bias.sp``, the sign-off's ``bias`` bench (``make sim BENCH=bias CORNER=<corner>``), at the corner named, with a 10 us ramp unless the row says otherwise. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink under a cascoded PMOS diode (8/4 mirror, 8/4 cascode on PC), as the core will. ss_cold uses the ss devices with high resistors and capacitors at 2.3 V and -40 C, and ff_hot the ff devices with low resistors and capacitors at 3.6 V and 105 C.
+Each figure below is from ``bench/block_bias.sp``, the sign-off's ``bias`` bench (``signoff sim
+signoff/renlo.toml bias --corner <corner>``), at the corner named, with a 10 us ramp unless the row says
+otherwise. The deck loads NB with a reference device, a 2x unit sink and a 2.5 uA sink, as the core does.
+The saturation margins of the block's own mirrors and cascodes are held by the operating bench and its row
+``saturation`` in the whole regulator.
 
 =====================================  ========  ========  ========
 Figure (bench/block_bias.sp)           tt        ss_cold   ff_hot
 =====================================  ========  ========  ========
-ibias_ua, reference branch (MB1)       0.489     0.356     0.664
+ibias_ua, reference branch (MB1)       0.489     0.355     0.664
 inb_ua, W/L = 2/4 on NB                0.980     0.711     1.330
 inb_ua against tt                      1.00      0.73      1.36
-v_pc_margin (V), mirror past its edge  0.326     0.238     0.410
-v_cascode_margin (V)                   0.456     0.766     0.117
 istart_ua, MSU at the end              1.6e-10   8.7e-15   1.2e-7
-istartc_ua, MSUC at the end            4.4e-7    3.8e-10   5.0e-5
+istartc_ua, MSUC at the end            4.5e-7    4.0e-10   5.1e-5
 iq_ua, the block alone                 2.59      1.80      3.48
 ton_us, 10 us ramp                     -0.15     -0.11     -0.57
-overshoot_pct, 10 us ramp              5.7       6.3       4.3
-ton_us, 1 ms ramp                      -190      -242      -193
+overshoot_pct, 10 us ramp              5.6       6.1       4.3
+ton_us, 1 ms ramp                      -189      -241      -192
 overshoot_pct, 1 ms ramp               0.06      0.06      0.04
 =====================================  ========  ========  ========
 
-The margins are VIN less the mirror's drain less the mirror's saturation voltage (the model's vdsat), and likewise for the cascode. ton_us is the time from VIN passing 2.0 V to the last rise of the NB unit current through 90 % of its end value, so a negative figure means that the bias is up before VIN reaches 2.0 V. At ss_cold the end value is only reached at 2.3 V, and the bias is there 1.4 us before the ramp ends. overshoot_pct is the peak of the NB unit current over the whole run against its end value. Without MSU and MSUC the bias stays at zero and the bench prints an error line.
-
-The next table repeats the same deck at each corner's process and temperature with the supply set to 2.3 V, 3.3 V and 3.6 V.
-
-=======  =======  ========  ===============  ========  ========  =============
-Corner   VIN (V)  inb_ua    v_pc_margin (V)  ibias_ua  ton_us    overshoot_pct
-=======  =======  ========  ===============  ========  ========  =============
-tt       2.3      0.973     0.307            0.486     -0.90     4.5
-tt       3.3      0.980     0.326            0.489     -0.15     5.7
-tt       3.6      0.981     0.329            0.490     -0.03     6.0
-ss_cold  2.3      0.711     0.238            0.356     -0.11     6.3
-ss_cold  3.3      0.717     0.249            0.359     0.43      7.8
-ss_cold  3.6      0.718     0.251            0.359     0.52      8.4
-ff_hot   2.3      1.320     0.352            0.659     -1.71     3.2
-ff_hot   3.3      1.328     0.407            0.663     -0.74     4.0
-ff_hot   3.6      1.330     0.410            0.664     -0.57     4.3
-=======  =======  ========  ===============  ========  ========  =============
-
-At every one of these points MSU carries at most 1.2e-7 uA and MSUC at most 5.1e-5 uA at the end, both at ff_hot and 3.6 V. Ramps of 3 us, 30 us and 100 us at the three corners keep the overshoot of the NB unit current under 18 %, the largest being at 3 us, and so does ff at -40 C with 2.3 V and 3.6 V.
-
-A mismatch run of the same circuit at tt_mm and 3.3 V, seeds 1 to 20, gives a sigma of 6.0 % in the reference current, 8.7 % in the current of the 2/4 device on NB and 37 mV in v_pc_margin. At tt the three-sigma range of the PC margin, 0.21 V to 0.43 V, stays inside its 0.2 V to 0.45 V window, but at ss_cold and ff_hot the window's edges are only 0.04 V away. Nearly all of that spread comes from the drop across RO1 to RO8, which carries the mismatch of the reference current and of the stack sink. The mirror and the cascode both stay saturated there.
+ton_us is the time from VIN passing 2.0 V to the last rise of the NB unit current through 90 % of its end
+value, so a negative figure means that the bias is up before VIN reaches 2.0 V. overshoot_pct is the peak
+of the NB unit current over the whole run against its end value. Without MSU and MSUC the bias stays at zero
+and the bench stops with an error.
 
 Divider
 -------
@@ -145,6 +130,6 @@ The bench integrates with Gear's method. With the trapezoidal rule the supply cu
 
 The bench takes its supply, its ramp time and its temperature from the run's header, like the project's other benches, and holds no values of its own for them.
 
-In the kit's models the pfet_g5v0d10v5 bins at L = 2 with W of 2 um or more carry a large impact-ionisation current. At ff_hot it adds 1.8 % to the drain current of an 8/2 device at a 1.5 V drop, and 5 % at 2 V, drawn from the well. The PMOS devices of this cell therefore use L = 4 or more, and MPC matches the core's 8/4 cascode.
+In the kit's models the pfet_g5v0d10v5 bins at L = 2 with W of 2 um or more carry a large impact-ionisation current. At ff_hot it adds 1.8 % to the drain current of an 8/2 device at a 1.5 V drop, and 5 % at 2 V, drawn from the well. The PMOS devices of this cell therefore use L = 4 or more, and MPC matches the 8/4 cascodes.
 
-PC assumes that the core's cascodes have their bodies at VIN, as MPC has. A cascode with its body at its source needs less Vsg, which widens the mirror's margin.
+MPC and the block's cascodes all have their bodies at VIN, so MPC's Vsg matches theirs.

@@ -14,11 +14,14 @@ Usage
 
 .. code-block:: sh
 
-   python3 -m renlo.nodal [--corner tt|ss_cold|ff_hot] [--load 50u,1m,10m] [--no-cq]
+   python3 -m renlo.nodal [--corner tt|ss_cold|ff_hot] [--load 50u,1m,10m] [--no-cq] [--core NETLIST]
 
 The command prints ``pm_deg``, ``gm_db``, ``ugf_hz`` and ``razc_kohm`` for each load. With ``--no-cq`` it
 adds a row per load with the Cq branch (Cq and the R_AZC device) removed from the matrix. The operating
-point itself is not changed.
+point itself is not changed. ``--core build/extracted/renlo_core.spice`` (written by ``signoff extract
+signoff/renlo_core.toml renlo_core``) puts the extracted core in place of its schematic. Each device is then
+found by its model and terminal nets and its fingers are summed, and the extraction's wiring capacitance
+between the core's model nodes joins the network.
 
 How the network is fed
 ----------------------
@@ -57,27 +60,29 @@ divider    the divider's seven inner nets   poly units with their capacitance to
 ========== ================================ =======================================================
 
 Stage 1 is a macro model. The pair's current is split with the tail moving as a source follower of FB,
-and M1's half returns to V1 through the mirror. The mirror's diode conductance and gain include the
-degeneration by each cascode's source node. Every other device is stamped whole with gm, gds, gmbs, its
+and M1's half returns to V1 through the M3 to M4 mirror. Every other device is stamped whole with gm, gds, gmbs, its
 overlap and junction capacitances and its full matrix of intrinsic charge derivatives, so the pass device's
 Cgd, Cgs and drain capacitance are those of the model card. R_AZC is 1/gds of MRAZC, whose gm is zero since
-no current flows through it. VSS, REF, NB, PC, the R_AZC gate GF and the sense branch's inner nodes are AC
-ground. The load sink is ideal, so the load node has no conductance of its own.
+no current flows through it. VSS, REF, NB, the R_AZC gate GF and the sense branch's inner nodes are AC
+ground. The load sink is ideal, so the load node has no conductance of its own. With an extracted core, its
+wiring capacitance to nets that are not model nodes goes to AC ground.
 
 Agreement with the loop bench
 -----------------------------
 
-The transistor figures come from the loop bench in the sign-off run named in the README
-(``signoff run signoff/renlo.toml``, tt). The model figures come from ``python3 -m renlo.nodal --corner tt``,
-run on the same netlists with the sign-off's ngspice settings (``ngbehavior=hsa``). Without that setting the
-kit's models read differently and the model differed from the bench by 2.3 degrees at 1 mA.
+The transistor figures come from the loop bench on the extracted core (``signoff sim signoff/renlo.toml
+loop --corner tt --at iload=50u,1m,10m``). The model figures come from ``python3 -m renlo.nodal --corner tt
+--core build/extracted/renlo_core.spice``, run on the same netlists with the sign-off's ngspice settings
+(``ngbehavior=hsa``). Without that setting the kit's models read differently and the model differed from the
+bench by 2.3 degrees at 1 mA. Without the extraction's wiring capacitance the model read 1.7 degrees high at
+50 uA, mostly from the 0.22 pF between VSNS and V1 that adds to Cm.
 
 ===== ============ ============ ============ ============ ============= =============
 Load  PM, model    PM, bench    GM, model    GM, bench    UGF, model    UGF, bench
 ===== ============ ============ ============ ============ ============= =============
-50u   59.59 deg    59.43 deg    23.09 dB     23.21 dB     1.960 MHz     1.949 MHz
-1m    80.59 deg    80.63 deg    26.96 dB     26.99 dB     7.498 MHz     7.418 MHz
-10m   85.16 deg    85.37 deg    27.95 dB     28.01 dB     23.39 MHz     23.16 MHz
+50u   62.90 deg    63.05 deg    22.97 dB     23.08 dB     1.465 MHz     1.461 MHz
+1m    80.34 deg    80.48 deg    26.61 dB     26.72 dB     7.025 MHz     6.955 MHz
+10m   84.76 deg    85.07 deg    27.54 dB     27.73 dB     22.92 MHz     22.51 MHz
 ===== ============ ============ ============ ============ ============= =============
 
 Four elements set the agreement. Removing each from the network at tt, on the first-cut netlist with Cm of
@@ -95,24 +100,25 @@ Four elements set the agreement. Removing each from the network at tt, on the fi
 Margins by corner
 -----------------
 
-Each block of rows comes from ``python3 -m renlo.nodal --corner <corner> --no-cq``, on the netlists that
-``make netlists`` builds from ``xschem/``.
+Each block of rows comes from ``python3 -m renlo.nodal --corner <corner> --no-cq --core
+build/extracted/renlo_core.spice``.
 
 ======== ===== ========== ============= ========= ============ ============ ============
 Corner   Load  PM, Cq     PM, no Cq     GM, Cq    GM, no Cq    UGF, Cq      R_AZC
 ======== ===== ========== ============= ========= ============ ============ ============
-tt       50u   59.59 deg  49.40 deg     23.09 dB  22.35 dB     1.960 MHz    59.5 kohm
-tt       1m    80.59 deg  80.57 deg     26.96 dB  26.96 dB     7.498 MHz    30.1 Mohm
-tt       10m   85.16 deg  85.15 deg     27.95 dB  27.95 dB     23.39 MHz    9.19 Gohm
-ss_cold  50u   58.19 deg  56.52 deg     29.17 dB  29.14 dB     1.427 MHz    750 kohm
-ss_cold  1m    85.06 deg  85.06 deg     31.26 dB  31.25 dB     6.810 MHz    188 Mohm
-ss_cold  10m   93.55 deg  93.55 deg     32.09 dB  32.09 dB     18.38 MHz    527 Gohm
-ff_hot   50u   49.44 deg  38.31 deg     20.05 dB  18.67 dB     2.369 MHz    52.1 kohm
-ff_hot   1m    76.89 deg  76.86 deg     24.49 dB  24.48 dB     7.745 MHz    13.3 Mohm
-ff_hot   10m   83.41 deg  83.40 deg     26.08 dB  26.07 dB     24.35 MHz    1.65 Gohm
+tt       50u   62.90 deg  46.25 deg     22.97 dB  22.08 dB     1.465 MHz    55.0 kohm
+tt       1m    80.34 deg  80.33 deg     26.61 dB  26.60 dB     7.025 MHz    27.6 Mohm
+tt       10m   84.76 deg  84.75 deg     27.54 dB  27.53 dB     22.92 MHz    9.22 Gohm
+ss_cold  50u   53.01 deg  53.02 deg     28.81 dB  28.81 dB     1.188 MHz    443 kohm
+ss_cold  1m    84.97 deg  84.97 deg     30.79 dB  30.78 dB     6.567 MHz    132 Mohm
+ss_cold  10m   93.41 deg  93.40 deg     31.69 dB  31.69 dB     18.07 MHz    480 Gohm
+ff_hot   50u   54.60 deg  36.38 deg     19.88 dB  18.23 dB     1.736 MHz    48.2 kohm
+ff_hot   1m    76.66 deg  76.63 deg     24.25 dB  24.25 dB     7.076 MHz    12.0 Mohm
+ff_hot   10m   82.95 deg  82.95 deg     25.69 dB  25.69 dB     23.79 MHz    1.64 Gohm
 ======== ===== ========== ============= ========= ============ ============ ============
 
-Cq adds about 10 degrees at 50 uA at tt and ff_hot, where R_AZC is 52 to 60 kohm and its zero sits just
-below the unity-gain frequency. Without it the 50 uA margin at ff_hot, 38.3 degrees, misses the
-specification's 45. At ss_cold R_AZC is already 750 kohm at 50 uA and Cq adds 1.7 degrees. From 1 mA up
-R_AZC is above 10 Mohm at every corner, so the Cq branch is out of the loop and the two columns agree.
+Cq of 4.5 pF adds 17 to 18 degrees at 50 uA at tt and ff_hot, where R_AZC is 48 to 55 kohm and its zero
+sits just below the unity-gain frequency. Without it the 50 uA margin at ff_hot, 36.4 degrees, misses the
+specification's 45. At ss_cold and 2.3 V R_AZC is open (443 kohm) and the two columns agree, so the margin
+there does not rest on it. From 1 mA up R_AZC is above 10 Mohm at every corner, so the Cq branch is out of
+the loop.

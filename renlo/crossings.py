@@ -49,7 +49,9 @@ def scratch_config():
 
 
 def run(config, bench, corner, arguments):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner] + arguments
+    # Give the runs a folder of their own, so that a bench run by hand meanwhile does not collide
+    out = str((FOLDER / "sim").relative_to(ROOT))
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--out", out] + arguments
     progress(" ".join(command))
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # Keep the figures and every row that the run missed; a run that printed no figures failed to run

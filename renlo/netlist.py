@@ -145,6 +145,31 @@ def flatten(subckts, cell, prefix="", netmap=None):
 
 
 # Net names are compared without case, since an extraction writes them in lower case
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text.lower())
+    if not match or (match.group(2) and match.group(2)[0] not in SUFFIXES):
+        raise NetlistError(f"{text} is not a number")
+    return float(match.group(1)) * (SUFFIXES[match.group(2)[0]] if match.group(2) else 1.0)
+
+
+# Plain capacitors at the top of a cell, as an extraction writes its wiring: (net, net, farads)
+def wiring(subckts, cell):
+    subckt = subckts.get(cell.lower())
+    if subckt is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    found = []
+    for line in subckt.lines:
+        words = line.split()
+        if words[0][0].lower() == "c":
+            if len(words) < 4:
+                raise NetlistError(f"{cell}: capacitor line {line!r} has no value")
+            found.append((words[1], words[2], number(words[3])))
+    return found
+
+
 def mos_key(device):
     terminals = {name: net.lower() for name, net in device.terminals.items()}
     return device.model, frozenset((terminals["d"], terminals["s"])), terminals["g"], terminals["b"]

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from renlo.margins import MarginError, tian_return_ratio, worst_margins
-from renlo.netlist import NetlistError, flatten, lookup, read
+from renlo.netlist import NetlistError, flatten, lookup, read, wiring
 
 ROOT = Path(__file__).absolute().parents[1]
 LOADS = ("50u", "1m", "10m")
@@ -53,6 +53,11 @@ PARAMETERS = ("gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs",
 MIM_GROUPS = {frozenset(("vsns", "v1")): "cm", frozenset(("xcomp_cq", "vss")): "cq",
               frozenset(("xcomp_gf", "vss")): None, frozenset(("vin", "xgain2_d")): None,
               frozenset(("xgain2_db", "vss")): None, frozenset(("vss",)): None}
+
+# Nets of renlo_core that are model nodes, for the wiring capacitance of an extracted core. Other nets of the
+# core are AC ground in the model.
+CORE_NODES = {"vin": "VIN", "fb": "FB", "vsns": "LOAD", "vg": "VG", "v1": "V1", "pb": "PB",
+              "xcomp_cq": "CQ", "xota_x": "X", "xgain2_n8": "N8"}
 
 # Nets of the top level and of renlo_divider that are model nodes. Other top-level nets are AC ground.
 TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG"}
@@ -232,6 +237,7 @@ class Resistor:
 @dataclass
 class OperatingPoint:
     devices: dict
+    core_wiring: list
     cm: float
     cq: float
     load_capacitance: float
@@ -269,7 +275,7 @@ def operating_point(values, top):
         ends = tuple(require(values, (unit.path, end), f"{end} capacitance of {unit.path}") for end in ("xc0", "xc1"))
         resistors.append(Resistor(unit.path, unit.ends, unit.label, resistance, ends))
 
-    return OperatingPoint(devices=devices, cm=groups["cm"], cq=groups["cq"],
+    return OperatingPoint(devices=devices, core_wiring=top.core_wiring, cm=groups["cm"], cq=groups["cq"],
                           load_capacitance=require(values, ("load", "c"), "load capacitance"),
                           wires=wires, resistors=resistors,
                           supply_resistance=require(values, ("supply", "r"), "supply resistance"),
@@ -340,6 +346,8 @@ def build_network(op):
         network.capacitance(r1, body, c1, f"{unit.label} poly")
     for node, value in op.wires.items():
         network.capacitance(node, None, value, f"wire load on {node}")
+    for first, second, value in op.core_wiring:
+        network.capacitance(first, second, value, f"core wiring {first} to {second}")
     network.capacitance("LOAD", None, op.load_capacitance, "load capacitor")
     network.conductance("VIN", None, 1 / op.supply_resistance, "supply resistance")
     return network
@@ -466,6 +474,7 @@ class TopLevel:
     wires: list
     resistors: list
     fingers: dict
+    core_wiring: list = field(default_factory=list)
 
 
 # Find the Cm and Cq units in the simulated core by the nets that each MIM capacitor joins
@@ -523,7 +532,10 @@ def top_level(netlists):
     if not any(unit.label.startswith("divider") for unit in resistors):
         raise NodalError(f"{path}: no renlo_divider instance")
     simulated = read(netlists)
-    return TopLevel(mims=mim_units(simulated), wires=wires, resistors=resistors, fingers=device_fingers(simulated))
+    core_wiring = [(CORE_NODES.get(a.lower()), CORE_NODES.get(b.lower()), value)
+                   for a, b, value in wiring(simulated, "renlo_core")]
+    return TopLevel(mims=mim_units(simulated), wires=wires, resistors=resistors, fingers=device_fingers(simulated),
+                    core_wiring=core_wiring)
 
 
 def divider_units(netlists, instance, connections):
@@ -677,11 +689,17 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=("tt", "ss_cold", "ff_hot"))
     parser.add_argument("--load", default=",".join(LOADS), help="load currents, comma-separated")
     parser.add_argument("--no-cq", action="store_true", help="add rows with the Cq branch removed from the matrix")
+    parser.add_argument("--core", type=Path, help="a netlist of renlo_core to use in place of the schematic's, "
+                                                  "such as build/extracted/renlo_core.spice")
     arguments = parser.parse_args(argv)
 
     try:
         loads = parse_loads(arguments.load)
         corners, netlists = configuration()
+        if arguments.core:
+            if not arguments.core.exists():
+                raise NodalError(f"{arguments.core}: no such netlist")
+            netlists = [arguments.core.absolute() if path.name == "renlo_core.spice" else path for path in netlists]
         if arguments.corner not in corners:
             raise NodalError(f"the limits file has no corner {arguments.corner}")
         corner = corners[arguments.corner]

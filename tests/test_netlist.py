@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-from renlo.netlist import NetlistError, flatten, lookup, parse, read  # noqa: E402
+from renlo.netlist import NetlistError, flatten, lookup, parse, read, wiring  # noqa: E402
 
 
 def matches():
@@ -71,3 +71,14 @@ def test_garbled_netlist_is_an_error(text, message):
 def test_missing_file_is_an_error(tmp_path):
     with pytest.raises(NetlistError, match="no such netlist"):
         read([tmp_path / "none.spice"])
+
+
+def test_wiring_capacitance_is_read():
+    found = wiring(read([CASES / "lookup_extracted.spice"]), "cell")
+    print(found)
+    assert found == [("MID", "VSS", pytest.approx(2.1e-15)), ("xpair_X", "VSS", pytest.approx(1.3e-15))]
+
+
+def test_garbled_capacitor_is_an_error():
+    with pytest.raises(NetlistError, match="not a number"):
+        wiring(parse(".subckt cell A B\nC0 A B 2.1q\n.ends\n"), "cell")
