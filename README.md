@@ -10,55 +10,69 @@ Renlo is a capacitor-free, three-stage low-dropout regulator for the always-on d
                        +--[R_AZC]--[Cq]-- VSS                            |
                        +--------------------[Cm]-------------------------+
  FB <------------------------------------------- [renlo_divider] <-------+
- renlo_core = renlo_ota + renlo_gain2 + renlo_comp (Cm, Cq, R_AZC, M_SEN and R_AZC's control).
- renlo_bias feeds NB and PC to the core.
+ renlo_core = renlo_ota + renlo_gain2 + renlo_comp (Cm, Cq, R_AZC, M_SEN and R_AZC's control), drawn in Magic.
+ renlo_bias feeds NB to the core.
 ```
 
 ## Results
 
-Every figure below comes from the schematic: transistors of the kit with junction areas and estimated
-wire loads, no layout yet. Run S is the sign-off of 2026-12-24, `make signoff` (`signoff run
-signoff/renlo.toml`, verdict SIGNOFF OPEN with model_agreement pending); run C is `make sim BENCH=<bench>
-CORNER=<corner>` on the same tree for benches whose row names the typical corner only. Worst is over every
-corner, load and supply that the row asks for; mismatch rows give mean -/+ 3 sigma of 20 samples.
+Every figure below comes from the whole regulator with the compensation core drawn and extracted
+(capacitance only), and the bias block, the pass device and the divider as schematic transistors with
+junction areas and estimated wire loads. Run S is the sign-off of 2026-12-24, `make signoff`, which runs
+`signoff run signoff/renlo.toml` (verdict SIGNOFF OPEN, with model_agreement pending) and `signoff run
+signoff/renlo_core.toml` (SIGNOFF PASS). Run C is `signoff sim signoff/renlo.toml <bench> --corner
+<corner>` on the same tree, for rows that name the typical corner only. Run X is `make crossings` of the
+same day (`doc/crossings.rst`). Worst is over every corner, load and supply that the row asks for; mismatch
+rows give mean -/+ 3 sigma of 20 fixed-seed samples.
 
 | Row | Limit | Typical | Worst (where) | Source | Run |
 |---|---|---|---|---|---|
-| regulates_tt, output after start-up, 1 mA | 1.746 to 1.854 V | 1.7975 V | 1.7975 V (tt) | schematic | S |
-| regulates, output after start-up | 1.746 to 1.854 V | 1.797 to 1.798 V | 1.7956 V (ff_hot, 10 mA, 1 ms ramp) | schematic | S |
-| startup_time | at most 50 us | 2.44 us | 5.56 us (ss_cold, 10 mA, 10 us ramp) | schematic | S |
-| startup_peak | at most 150 mV | 115.6 mV | 115.6 mV (tt, 50 uA, 10 us ramp) | schematic | S |
-| phase_margin, 50 uA to 10 mA | at least 45 deg | 59.4 deg at 50 uA | 49.4 deg (ff_hot, 50 uA) | schematic | S |
-| gain_margin | at least 10 dB | 23.2 dB at 50 uA | 20.3 dB (ff_hot, 50 uA) | schematic | S |
-| step_dip, 50 uA to 10 mA in 2 us | at most 300 mV | 85.7 mV | 85.7 mV (tt) | schematic | S |
-| step_peak | at most 300 mV | 90.5 mV | 97.9 mV (ss_cold) | schematic | S |
-| step_recover_up | at most 10 us | 2.07 us | 2.15 us (ss_cold) | schematic | S |
-| step_recover_down | at most 10 us | 3.20 us | 3.20 us (tt) | schematic | S |
-| psrr_10k, 1 mA | at least 35 dB | 37.2 dB | 36.4 dB (ss_cold) | schematic | S |
-| psrr_1meg, 1 mA (stretch) | at least 20 dB | 0.82 dB | 0.28 dB (ss_cold), unmet | schematic | S |
-| vout_low, mean - 3 sigma | at least 1.746 V | 1.7788 V | 1.7773 V (ff_hot, 2.3 V) | schematic | S |
-| vout_high, mean + 3 sigma | at most 1.854 V | 1.8115 V | 1.8121 V (ss_cold, 2.3 V) | schematic | S |
-| input_offset, mean -/+ 3 sigma | -12 to 12 mV | -5.57 to 4.54 mV | -5.58 mV (ss_cold) | schematic | S |
-| low_supply, 10 mA, 2.3 V against 3.3 V | at most 2 % | 0.018 % | 0.021 % (ff_hot) | schematic | S |
-| quiescent, 3.3 V, 50 uA | at most 50 uA | 40.2 uA | row is typical only; 33.6 uA at ss_cold, 51.0 uA at ff_hot | schematic | S, C |
+| regulates_tt, output after start-up, 1 mA | 1.746 to 1.854 V | 1.7978 V | 1.7978 V (tt) | extracted core | S |
+| regulates, output after start-up | 1.746 to 1.854 V | 1.797 to 1.798 V | 1.7954 V (ff_hot, 10 mA, 1 ms ramp) | extracted core | S |
+| startup_time | at most 50 us | 10.9 us | 11.9 us (ss_cold, 10 mA, 10 us ramp) | extracted core | S |
+| startup_peak | at most 150 mV | 17.0 mV | 22.9 mV (ff_hot, 50 uA, 10 us ramp) | extracted core | S |
+| phase_margin, 50 uA to 10 mA | at least 45 deg | 63.0 deg at 50 uA | 53.1 deg (ss_cold, 50 uA) | extracted core | S |
+| gain_margin | at least 10 dB | 23.1 dB at 50 uA | 20.2 dB (ff_hot, 50 uA) | extracted core | S |
+| step_dip, 50 uA to 10 mA in 2 us | at most 300 mV | 108.3 mV | 109.5 mV (ff_hot) | extracted core | S |
+| step_peak | at most 300 mV | 103.8 mV | 106.7 mV (ss_cold) | extracted core | S |
+| step_recover_up | at most 10 us | 2.09 us | 2.13 us (ss_cold) | extracted core | S |
+| step_recover_down | at most 10 us | 3.75 us | 3.75 us (tt) | extracted core | S |
+| psrr_10k, 1 mA | at least 35 dB | 36.8 dB | 35.9 dB (ss_cold); 33.6 dB at the crossing ff_hot_rc_high, unmet | extracted core | S, X |
+| psrr_1meg, 1 mA (stretch) | at least 20 dB | 0.46 dB | 0.006 dB (ss_cold), unmet | extracted core | S |
+| vout_low, mean - 3 sigma | at least 1.746 V | 1.7791 V | 1.7777 V (ff_hot, 2.3 V) | extracted core | S |
+| vout_high, mean + 3 sigma | at most 1.854 V | 1.8159 V | 1.8163 V (ss_cold, 2.3 V) | extracted core | S |
+| input_offset, mean -/+ 3 sigma | -12 to 12 mV | -5.54 to 5.90 mV | 6.21 mV (ff_hot) | extracted core | S |
+| low_supply, 10 mA, 2.3 V against 3.3 V | at most 2 % | 0.030 % | 0.039 % (ff_hot) | extracted core | S |
+| quiescent, 3.3 V, 50 uA | at most 50 uA | 34.6 uA | row is typical only; 43.6 uA at ff_hot, 27.8 uA at ss_cold | extracted core | S, C |
 | model_agreement, 1 mA | at most 6 deg | not measured | no model bench yet | model | pending |
-| output_noise, 10 Hz to 100 kHz, 1 mA (stretch) | at most 250 uVrms | 54.9 uVrms | row is typical only; 60.6 uVrms at ff_hot | schematic, .noise estimate | S, C |
-| vsns_open (project row) | at most 1.95 V | 1.845 V | row is typical only; 1.846 V at ss_cold | schematic | S, C |
-| bias_start (project row) | at least 0.5 uA | 0.98 uA | 0.71 uA (ss_cold) | schematic | S |
+| output_noise, 10 Hz to 100 kHz, 1 mA (stretch) | at most 250 uVrms | 54.9 uVrms | row is typical only | extracted core, .noise estimate | S |
+| vsns_open (project row) | at most 1.95 V | 1.845 V | row is typical only | extracted core | S |
+| bias_start (project row) | at least 0.5 uA | 0.98 uA | 0.71 uA (ss_cold) | extracted core | S |
+| saturation (project row), least Vds - Vdsat | at least 100 mV | 187 mV | 136 mV (ss_cold); 120 mV at the crossing ss_cold_rc_low | extracted core | S, X |
+| razc_window (project row), R_AZC at 50 uA | 30 to 90 kohm | 54.9 kohm | 48.2 kohm (ff_hot); open at ss_cold, as designed | extracted core | S |
+| quiescent_corners (project row), 2.3 V and 3.6 V | at most 50 uA | 36.5 uA at 2.3 V | 45.1 uA (ff_hot, 2.3 V) | extracted core | S |
+| phase_margin_mismatch (project row), 50 uA, ff_hot | at least 45 deg | 50.1 deg at ff_hot | 50.1 deg (ff_hot); 43.4 deg at the crossing ss_cold_rc_low, unmet | extracted core | S, X |
+| core_offset (core alone, open loop) | -4 to 4 mV | 0.15 mV | 0.42 mV (ff_hot) | extracted core | S |
+| core_area | at most 30,000 um2 | 27,356 um2 | 212.4 um by 128.8 um | layout | S |
 
-The planted fault `tests/faults/no_startup.patch`, which leaves out the bias block's start-up injection, is
-caught by regulates_tt in run S. The loop's margins with and without Cq, from the nodal model, are in
-`doc/nodal.rst`.
+The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and matches
+build/netlist/renlo_core.spice in LVS (run S). The planted faults are caught: `tests/faults/no_startup.patch`,
+which leaves out the bias block's start-up injection, by regulates_tt, and `tests/faults/cq_plate_open.patch`,
+which leaves Cq's bottom plates unstrapped in the layout script, by LVS. The loop's margins with and
+without Cq, from the nodal model on the extracted core, are in `doc/nodal.rst`, the core's operating
+points and quiescent budget in `doc/core.rst`, and the crossings in `doc/crossings.rst`.
+
+![Layout of renlo_core](doc/layout.png)
 
 ## Set up and run
 
-Renlo needs ngspice, xschem, the sky130A kit under `PDK_ROOT` and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Renlo needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A kit under `PDK_ROOT` and the sign-off command `signoff`, which judges every row against the locked limits, and DRC, LVS and extraction for the drawn core. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, set up and build with:
 
 ```sh
 python3 -m pip install numpy scipy control matplotlib pytest
-make netlists
+make netlists layout
 ```
 
 Run the sign-off and the tests with:
@@ -68,7 +82,7 @@ make signoff
 make test
 ```
 
-`.ci/run` does all four and prints `signoff/pending`. While you work, `make sim BENCH=loop CORNER=ff_hot` runs one bench at one corner, and `python3 -m renlo.nodal --corner ff_hot --no-cq` runs the nodal model of the loop.
+`make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all four and prints `signoff/pending`. While you work, `make sim BENCH=loop CORNER=ff_hot` runs one bench at one corner, `python3 -m renlo.nodal --corner ff_hot --no-cq` runs the nodal model of the loop, `make crossings` runs the corner crossings (outside CI) and `make picture` redraws `doc/layout.png` from the GDS with `layout/png.py`.
 
 ## Files
 
@@ -77,7 +91,8 @@ make test
 | `xschem/` | leaf schematics and symbols (renlo_ota, renlo_gain2, renlo_comp, renlo_pass, renlo_bias, renlo_divider) and renlo_core |
 | `spice/renlo.spice` | the hand-written top level with its wire loads |
 | `bench/` | the ngspice testbenches, one per figure group |
-| `renlo/` | the Python package: raw-file reader, Tian return ratio and margins, nodal model |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `layout/` | the Magic scripts that draw renlo_ota, renlo_gain2 and renlo_comp and place them in renlo_core, and the picture script |
+| `renlo/` | the Python package: raw-file reader, Tian return ratio and margins, nodal model, device lookup, operating-point bench, crossings |
+| `signoff/` | the sign-off configurations (renlo.toml, renlo_core.toml), the locked limits copy and the pending list |
 | `tests/` | unit tests, inputs written here (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design notes, the design review table and the block pages |
+| `doc/` | the block pages (core, bias, nodal model, crossings), the design review table, design-failure notes and the layout picture |
