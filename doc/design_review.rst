@@ -206,7 +206,8 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
      - The margin at ff_hot and 50 uA is 49.4 degrees nominal, and mean - 3 sigma of 20 samples 45.2 degrees,
        with nothing left for extraction.
      - serious
-     - Cq of 4.5 pF gives 56.3 degrees nominal on the schematic.
+     - Cq of 4.5 pF gives 56.3 degrees nominal on the schematic and 54.8 degrees on the extracted core;
+       mean - 3 sigma of 20 samples is 50.1 degrees on the extracted core.
      - row ``phase_margin_mismatch`` (20 fixed-seed samples, mean - 3 sigma, at least 45 degrees at ff_hot,
        the sizing case)
    * - 7
@@ -234,3 +235,18 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
      - Device values are read through ``renlo/netlist.py``, which finds a device in the simulated netlist by
        its model and terminal nets and sums its fingers. No bench reads a core device by name.
      - ``tests/test_netlist.py`` on an extracted-style netlist; the sign-off run on the extracted core
+   * - 11
+     - Cq of 4.5 pF brought the start-up overshoot back to 187 mV at tt, 50 uA and a 10 us ramp, since stage 1
+       had to charge Cm and Cq at the ramp rate once the guard let go.
+     - serious
+     - The guard lets go 5 to 7 us after NB is up, through CDB charged from PB
+       (``doc/notes/startup-overshoot.rst``).
+     - startup_peak and startup_time at every corner; the startup bench at the crossings
+   * - 12
+     - At the corner crossings PSRR at 10 kHz is 33.6 dB at ff, 105 C, 3.6 V with high passives, and the
+       50 uA margin with mismatch is 43.4 degrees at ss, -40 C, 2.3 V with low passives.
+     - moderate
+     - Not fixed. The two pull against each other through gm1/Cm; three attempts are recorded in
+       ``doc/crossings.rst``, and both stand in ``signoff/pending``.
+     - ``make crossings``
+

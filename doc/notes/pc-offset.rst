@@ -16,7 +16,8 @@ stage-1 cascodes, which no longer exist.
 Fix
 ---
 The string is six units long (about 0.52 V at tt). MC2 keeps 299 mV at
-ff_hot and MNPC1 keeps 122 mV or more at every corner and crossing, and the
-mirrors under the cascodes keep over 100 mV at ss_cold. MNPC2, the lower
+ff_hot and 276 mV at ff, 105 C with high passives, and MNPC1 keeps 224 mV
+at ff, 105 C and 2.3 V (operating bench, ``signoff sim`` at those corners).
+The mirrors under the cascodes keep over 100 mV at ss_cold. MNPC2, the lower
 half of the stacked sink, works in triode by design and is listed as such
 in the operating bench.
