@@ -250,3 +250,75 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
        ``doc/crossings.rst``, and both stand in ``signoff/pending``.
      - ``make crossings``
 
+
+Review of the changed core plan
+-------------------------------
+
+The repairs above changed the core: no stage-1 cascode, Cq of 4.5 pF, a clamp on R_AZC's control, a slow
+release of the power-on guard and a shorter PC string. A reviewer who had no part in them read the
+specification and the changed plan and worked cases on a transistor model of their own, with an ideal
+PTAT bias. Each finding was then rerun on the project's circuit with ``signoff sim`` at the case named; the
+figures below are from those runs unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - PSRR at 10 kHz and 1 mA at 105 C: R_AZC is still partly on at 1 mA (18 Mohm and less), and Cq loads V1.
+       On the project's circuit 32.5 dB at ss, 105 C, 3.6 V, 33.1 dB with low passives at 3.3 V and 34.2 dB
+       at tt, 105 C with low passives.
+     - serious
+     - I0 is 1.25 uA (MI0 10/4) in place of 2 uA, so the sensed copy uses it up near 0.2 mA, and R_AZC and MR
+       are 3.2/1 to keep R_AZC near its light-load value. The three cases read 36.9, 38.8 and 38.1 dB on the
+       schematic.
+     - row ``razc_open`` (R_AZC at 1 mA at least 10 Mohm at every corner); psrr at ss_hot in ``make crossings``
+   * - 2
+     - PSRR at 10 kHz at 105 C with high passives rests on gm1/Cm and has no margin.
+     - serious
+     - Not fixed. Raising gm1/Cm costs the light-load margin at ss, -40 C, 2.3 V with low passives, where R_AZC
+       is open. The attempts are in ``doc/crossings.rst``.
+     - ``make crossings``; pending (crossing_psrr_10k)
+   * - 3
+     - The guard's slow release, worked with the plan's 20 nA, would take 30 to 42 us and push the start-up
+       time to the 50 us limit.
+     - serious
+     - Not reproduced. The plan's current was wrong: MGP5 charges CDB in 5 to 7 us. Start-up with 3 us,
+       30 us and 100 us ramps at tt, ss_cold, ff_hot and ss, -40 C, 3.6 V takes at most 20.4 us, with at most
+       74 mV of overshoot. The schematic comment no longer gives a current.
+     - startup_time and startup_peak (10 us and 1 ms ramps); the startup bench at the crossings
+   * - 4
+     - CDB returns to VSS, so DB lags VIN on a fast supply rise and the guard partly turns on.
+     - moderate
+     - VIN - DB reaches 0.78 V at ff_hot and 0.89 V at tt on a 1.3 V rise in 2 us, and 40 mV in 20 us.
+       Returning CDB to VIN left the output's lowest point unchanged (160.0 mV against 159.9 mV below its
+       level at ff_hot and 10 mA), so it was kept on VSS. Supply slew is covered by row 5.
+     - a scratch line-step deck in ``signoff sim``, not committed
+   * - 5
+     - Cq slows V1 on a supply step: at 50 uA a rise of 1.3 V in 2 us lifts the output by 0.99 V at ss_cold,
+       0.52 V at tt and 0.31 V at ff_hot.
+     - moderate
+     - No row of the specification sets a line step, and Cq carries the light-load margin. The same step in
+       10 us moves the output by at most 134 mV and in 20 us by at most 73 mV, so a supply slew of at most
+       0.13 V/us is to be stated in the datasheet. Listed in ``signoff/pending`` (line_step).
+     - pending
+   * - 6
+     - The loop figures did not reproduce: crossover 0.43 to 1.1 MHz and 63 degrees at ff_hot and 50 uA, with
+       66 degrees without Cq.
+     - moderate
+     - The reviewer broke the loop at FB. The project's probe sits at the output, as the plan asks, and returns
+       the main loop and the Miller loop together, whose crossover is the Miller loop's. The nodal model breaks
+       at the same point and agrees with the loop bench on the extracted core within 0.4 degrees.
+     - loop bench; ``doc/nodal.rst``
+   * - 7
+     - MAM has 80 mV of saturation margin at tt, 27 C, 2.3 V and 50 uA (78 mV on the project's circuit), where
+       the clamp starts to act.
+     - minor
+     - MCLD is 0.5/4 in place of 1/4, which lifts the clamp to 0.35 V to 0.45 V. R_AZC is then open at 2.3 V
+       at tt, where the margin at 50 uA is 53.6 degrees.
+     - operating bench at tt_low in ``make crossings``; row ``saturation``

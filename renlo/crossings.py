@@ -16,6 +16,8 @@ CORNERS = [
     ("tt_hot", "tt", 3.3, 105, "nom", "typical devices, hot"),
     ("ff_hot_rc_high", "ff", 3.6, 105, "high", "fast devices, slow passives"),
     ("ss_cold_rc_low", "ss", 2.3, -40, "low", "slow devices, fast passives"),
+    ("ss_hot", "ss", 3.6, 105, "nom", "slow devices, hot"),
+    ("tt_low", "tt", 2.3, 27, "nom", "typical devices at the lowest supply"),
 ]
 
 # Each block's shortest benches, with the parameters of one run

@@ -9,7 +9,7 @@ from pathlib import Path
 from renlo.netlist import NetlistError, flatten, lookup, read
 
 ROOT = Path(__file__).absolute().parents[1]
-LOADS = ("50u", "10m")
+LOADS = ("50u", "1m", "10m")
 CELLS = ("renlo_core", "renlo_bias", "renlo_pass")
 SCHEMATIC = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
 INSTANCE = {"renlo_core": "xdut.xcore", "renlo_bias": "xdut.xbias", "renlo_pass": "xdut.xpass"}
@@ -53,10 +53,8 @@ EXCEPTIONS = {
 }
 
 # Devices that leave saturation on purpose at one load
-LOAD_EXCEPTIONS = {
-    ("renlo_core:xcomp.xmsm", "10m"): "sensed copy above I0, so MSM leaves saturation and MAD turns off, "
-                                      "which opens R_AZC",
-}
+COMPARATOR = "sensed copy above I0, so MSM leaves saturation and MAD turns off, which opens R_AZC"
+LOAD_EXCEPTIONS = {("renlo_core:xcomp.xmsm", "1m"): COMPARATOR, ("renlo_core:xcomp.xmsm", "10m"): COMPARATOR}
 
 # A device carrying less than this is off, and has no saturation margin to keep
 OFF_CURRENT = 1e-9

@@ -45,8 +45,8 @@ as soon as NB was up, part way up the supply ramp, and from then on stage 1
 had to charge Cm and Cq at the ramp rate out of its 5 uA tail. Its input
 error for that current, times three, is the overshoot.
 
-DB is now released slowly. MGP5, a 0.42/8 PMOS on PB of about 20 nA, charges
-CDB (a 12 um by 12 um MIM to VSS) once D falls, so MGU and MGV let go of V1
+DB is now released slowly. MGP5, a weak 0.42/8 PMOS on PB, charges CDB (a
+12 um by 12 um MIM to VSS) once D falls, so MGU and MGV let go of V1
 and VG 5 to 7 us after NB is up, after the fastest ramp of the rows has
 ended. The overshoot is then at most 21 mV at tt, ff_hot and ss_cold and
 27 mV at the crossings, and the start-up time at most 16 us (limit 50 us).

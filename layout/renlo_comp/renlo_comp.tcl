@@ -4,13 +4,13 @@ load renlo_comp -force
 
 # List transistor sizes: generator, W, L, fingers
 set comp_size [dict create \
-    xmrazc  {pfet_g5v0d10v5  2     1     1} \
-    xmr     {pfet_g5v0d10v5  2     1     1} \
+    xmrazc  {pfet_g5v0d10v5  5     1     1} \
+    xmr     {pfet_g5v0d10v5  5     1     1} \
     xmsen   {pfet_g5v0d10v5  1     0.5   1} \
-    xmi0    {pfet_g5v0d10v5  16    4     1} \
+    xmi0    {pfet_g5v0d10v5  10    4     1} \
     xmlv    {pfet_g5v0d10v5  15    1     1} \
     xmclp   {pfet_g5v0d10v5  2     4     1} \
-    xmcld   {pfet_g5v0d10v5  1     4     1} \
+    xmcld   {pfet_g5v0d10v5  0.5   4     1} \
     xmsd    {nfet_g5v0d10v5  4     2     1} \
     xmsm    {nfet_g5v0d10v5  4     2     1} \
     xmad    {nfet_g5v0d10v5  2     4     1} \
