@@ -31,14 +31,16 @@ diode that copies the pass device at 1:12.5, and MFIX, an 80/4 source of 10 uA a
 stage 2 at light load is (I10 + Ifix) / I10, which rises from the pass device's current at 50 uA.
 
 Cm (4.5 pF) runs from V1 to VSNS. Cq (4.5 pF) and R_AZC run in series from V1 to VSS, which adds a zero at
-1/(R_AZC Cq) near the light-load crossover. R_AZC is a 2/1 PMOS in triode with its source and body on V1.
+1/(R_AZC Cq) near the light-load crossover. R_AZC is a 5/1 PMOS in triode with its source and body on V1.
 Its gate GF follows GR through a 0.3 MHz filter (RF, CF). GR is the gate of MR, a replica of R_AZC with its
-source at SR, which MLV holds near V1's level. MR carries I0 (2 uA) less a copy of M_SEN's current, plus a
-0.1 uA floor, so R_AZC grows with the load and opens near 1 mA, where the loop no longer needs it.
+source at SR, which MLV holds near V1's level. MR carries I0 (1.25 uA) less a copy of M_SEN's current, plus
+a 0.1 uA floor, so R_AZC grows with the load and is open by 1 mA at every corner, where the loop no longer
+needs it and Cq would otherwise load V1 against supply ripple.
 
-At ss and low supply V1 sits too low for R_AZC to conduct, and the stack MLV and MR runs out of headroom.
-The clamp MCLP, MCLD and MCL then holds GR at about 0.28 V, so that MAM and MFL stay saturated, and R_AZC
-is open. The margin there does not rest on it (``doc/nodal.rst``).
+At 2.3 V, when cold or typical, V1 sits too low for R_AZC to conduct, and the stack MLV and MR runs out of
+headroom.
+The clamp MCLP, MCLD and MCL then holds GR at 0.35 V to 0.45 V, so that MAM and MFL stay saturated, and
+R_AZC is open. The margin there does not rest on it (``doc/nodal.rst``, ``doc/crossings.rst``).
 
 The power-on guard holds V1 and VG at VIN while NB is dead, so the pass device stays off. Once NB is up,
 MGP5 charges CDB from PB and the guard lets go 5 to 7 us later, after a 10 us supply ramp has ended.
@@ -52,8 +54,9 @@ Each figure is from the operating bench on the extracted core at the corner's ow
 ==================================================  ============  ============  ============
 Figure                                              tt            ss_cold       ff_hot
 ==================================================  ============  ============  ============
-Least saturation margin, 50 uA and 10 mA (mV)       187           136           190
-R_AZC at 50 uA (kohm)                               55            443, open     48
+Least saturation margin, 50 uA, 1 mA, 10 mA (mV)    187           174           190
+R_AZC at 50 uA (kohm)                               60            4600, open    46
+R_AZC at 1 mA (Mohm)                                30            771           13
 Stage-2 gain at 50 uA, (I10 + Ifix) / I10           3.97          2.17          5.80
 Pass current over M_SEN's at 50 uA                  133           142           130
 Pass current over M_SEN's at 10 mA                  766           763           715
@@ -62,7 +65,7 @@ Reference pull-down at the REF pin (nA)             48            30            
 
 The saturation margin is Vds - Vdsat of every device meant to be saturated in the core and the bias block.
 The power-on guard, the start-up devices, R_AZC, the lower half of the PC stack sink and, at 10 mA, the
-sense mirror's output MSM (which leaves saturation once the copy exceeds I0) are listed as exceptions in
+sense mirror's output MSM at 1 mA and 10 mA (which leaves saturation once the copy exceeds I0) are listed as exceptions in
 ``renlo/operating.py``. The reference pull-down flows through the reference's 20 kohm source and moves the
 output by up to 4.3 mV at ff_hot.
 
@@ -80,15 +83,15 @@ Share at 50 uA (uA)                             tt        ss_cold   ff_hot
 Bias block                                      3.1       2.2       4.2
 Stage 1                                         5.4       4.1       7.0
 Stage 2 with its guard                          17.1      16.7      21.2
-R_AZC control and sense                         4.5       3.1       6.1
+R_AZC control and sense                         3.0       2.1       4.1
 Divider                                         5.0       4.6       5.6
-Iq bench at 2.3 V                               36.5      30.2      45.1
-Iq bench at 3.3 V                               34.6      27.8      43.6
-Iq bench at 3.6 V                               34.3      27.4      43.4
+Iq bench at 2.3 V                               35.2      29.2      43.2
+Iq bench at 3.3 V                               33.1      26.7      41.5
+Iq bench at 3.6 V                               32.8      26.3      41.3
 ==============================================  ========  ========  ========
 
 Every NB-derived current follows the bias over corners, 0.73 times its typical value at ss_cold and 1.36
-times at ff_hot. The worst case, 45.1 uA at ff_hot and 2.3 V, leaves 4.9 uA under the 50 uA of the row
+times at ff_hot. The worst case, 43.2 uA at ff_hot and 2.3 V, leaves 6.8 uA under the 50 uA of the row
 ``quiescent_corners``.
 
 Layout

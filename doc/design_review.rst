@@ -176,9 +176,9 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
        750 kohm, set by V1 rather than by the replica.
      - serious
      - R_AZC stays on V1 and is open at ss and low supply, where V1 is too low for it. A clamp (MCLP, MCLD,
-       MCL) holds GR at or above about 0.28 V, so MAM and MFL stay saturated. The margin there does not rest
-       on R_AZC: 53.6 degrees at ss_cold and 50 uA with and without Cq. Where it does rest on it, R_AZC reads
-       48 to 61 kohm at 50 uA (``doc/notes/razc-control-headroom.rst``).
+       MCL) holds GR at or above 0.35 V to 0.45 V, so MAM and MFL stay saturated. The margin there does not
+       rest on R_AZC: 53.0 degrees at ss_cold and 50 uA with and without Cq on the extracted core. Where it
+       does rest on it, R_AZC reads 46 to 88 kohm at 50 uA (``doc/notes/razc-control-headroom.rst``).
      - rows ``razc_window`` (30 to 90 kohm at tt and ff_hot) and ``saturation``;
        ``python3 -m renlo.nodal --corner ss_cold --no-cq``
    * - 3
@@ -206,8 +206,8 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
      - The margin at ff_hot and 50 uA is 49.4 degrees nominal, and mean - 3 sigma of 20 samples 45.2 degrees,
        with nothing left for extraction.
      - serious
-     - Cq of 4.5 pF gives 56.3 degrees nominal on the schematic and 54.8 degrees on the extracted core;
-       mean - 3 sigma of 20 samples is 50.1 degrees on the extracted core.
+     - Cq of 4.5 pF gives 56.3 degrees nominal on the schematic. With the later I0 and R_AZC sizes the
+       extracted core gives 55.1 degrees, and mean - 3 sigma of 20 samples is 50.7 degrees.
      - row ``phase_margin_mismatch`` (20 fixed-seed samples, mean - 3 sigma, at least 45 degrees at ff_hot,
        the sizing case)
    * - 7
@@ -275,8 +275,8 @@ figures below are from those runs unless the row says otherwise.
        at tt, 105 C with low passives.
      - serious
      - I0 is 1.25 uA (MI0 10/4) in place of 2 uA, so the sensed copy uses it up near 0.2 mA, and R_AZC and MR
-       are 3.2/1 to keep R_AZC near its light-load value. The three cases read 36.9, 38.8 and 38.1 dB on the
-       schematic.
+       are 5/1 to keep R_AZC near its light-load value (46 to 87 kohm at 50 uA wherever it conducts). The
+       three cases read 36.5, 38.3 and 37.7 dB on the extracted core.
      - row ``razc_open`` (R_AZC at 1 mA at least 10 Mohm at every corner); psrr at ss_hot in ``make crossings``
    * - 2
      - PSRR at 10 kHz at 105 C with high passives rests on gm1/Cm and has no margin.
@@ -295,16 +295,17 @@ figures below are from those runs unless the row says otherwise.
    * - 4
      - CDB returns to VSS, so DB lags VIN on a fast supply rise and the guard partly turns on.
      - moderate
-     - VIN - DB reaches 0.78 V at ff_hot and 0.89 V at tt on a 1.3 V rise in 2 us, and 40 mV in 20 us.
-       Returning CDB to VIN left the output's lowest point unchanged (160.0 mV against 159.9 mV below its
-       level at ff_hot and 10 mA), so it was kept on VSS. Supply slew is covered by row 5.
+     - VIN - DB reaches 0.78 V at ff_hot and 0.88 V at tt on a 1.3 V rise in 2 us, and at most 52 mV in
+       20 us. Returning CDB to VIN, tried on the schematic, left the output's lowest point unchanged (159.8 mV
+       and 159.9 mV below its level at ff_hot and 10 mA), so it was kept on VSS. Supply slew is covered by
+       row 5.
      - a scratch line-step deck in ``signoff sim``, not committed
    * - 5
-     - Cq slows V1 on a supply step: at 50 uA a rise of 1.3 V in 2 us lifts the output by 0.99 V at ss_cold,
-       0.52 V at tt and 0.31 V at ff_hot.
+     - Cq slows V1 on a supply step: at 50 uA a rise of 1.3 V in 2 us lifts the output by 1.07 V at ss_cold,
+       0.55 V at tt and 0.32 V at ff_hot on the extracted core.
      - moderate
      - No row of the specification sets a line step, and Cq carries the light-load margin. The same step in
-       10 us moves the output by at most 134 mV and in 20 us by at most 73 mV, so a supply slew of at most
+       10 us moves the output by at most 150 mV and in 20 us by at most 73 mV, so a supply slew of at most
        0.13 V/us is to be stated in the datasheet. Listed in ``signoff/pending`` (line_step).
      - pending
    * - 6
@@ -319,6 +320,6 @@ figures below are from those runs unless the row says otherwise.
      - MAM has 80 mV of saturation margin at tt, 27 C, 2.3 V and 50 uA (78 mV on the project's circuit), where
        the clamp starts to act.
      - minor
-     - MCLD is 0.5/4 in place of 1/4, which lifts the clamp to 0.35 V to 0.45 V. R_AZC is then open at 2.3 V
-       at tt, where the margin at 50 uA is 53.6 degrees.
+     - MCLD is 0.5/4 in place of 1/4, which lifts the clamp to 0.35 V to 0.45 V; MAM then keeps 226 mV. R_AZC
+       is then open at 2.3 V at tt, where the margin at 50 uA is 52.6 degrees on the extracted core.
      - operating bench at tt_low in ``make crossings``; row ``saturation``

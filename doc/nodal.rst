@@ -80,9 +80,9 @@ bench by 2.3 degrees at 1 mA. Without the extraction's wiring capacitance the mo
 ===== ============ ============ ============ ============ ============= =============
 Load  PM, model    PM, bench    GM, model    GM, bench    UGF, model    UGF, bench
 ===== ============ ============ ============ ============ ============= =============
-50u   62.90 deg    63.05 deg    22.97 dB     23.08 dB     1.465 MHz     1.461 MHz
-1m    80.34 deg    80.48 deg    26.61 dB     26.72 dB     7.025 MHz     6.955 MHz
-10m   84.76 deg    85.07 deg    27.54 dB     27.73 dB     22.92 MHz     22.51 MHz
+50u   62.02 deg    62.24 deg    22.94 dB     23.05 dB     1.494 MHz     1.489 MHz
+1m    80.34 deg    80.47 deg    26.62 dB     26.74 dB     7.013 MHz     6.946 MHz
+10m   84.78 deg    85.09 deg    27.55 dB     27.75 dB     22.88 MHz     22.47 MHz
 ===== ============ ============ ============ ============ ============= =============
 
 Four elements set the agreement. Removing each from the network at tt, on the first-cut netlist with Cm of
@@ -106,19 +106,19 @@ build/extracted/renlo_core.spice``.
 ======== ===== ========== ============= ========= ============ ============ ============
 Corner   Load  PM, Cq     PM, no Cq     GM, Cq    GM, no Cq    UGF, Cq      R_AZC
 ======== ===== ========== ============= ========= ============ ============ ============
-tt       50u   62.90 deg  46.25 deg     22.97 dB  22.08 dB     1.465 MHz    55.0 kohm
-tt       1m    80.34 deg  80.33 deg     26.61 dB  26.60 dB     7.025 MHz    27.6 Mohm
-tt       10m   84.76 deg  84.75 deg     27.54 dB  27.53 dB     22.92 MHz    9.22 Gohm
-ss_cold  50u   53.01 deg  53.02 deg     28.81 dB  28.81 dB     1.188 MHz    443 kohm
-ss_cold  1m    84.97 deg  84.97 deg     30.79 dB  30.78 dB     6.567 MHz    132 Mohm
-ss_cold  10m   93.41 deg  93.40 deg     31.69 dB  31.69 dB     18.07 MHz    480 Gohm
-ff_hot   50u   54.60 deg  36.38 deg     19.88 dB  18.23 dB     1.736 MHz    48.2 kohm
-ff_hot   1m    76.66 deg  76.63 deg     24.25 dB  24.25 dB     7.076 MHz    12.0 Mohm
-ff_hot   10m   82.95 deg  82.95 deg     25.69 dB  25.69 dB     23.79 MHz    1.64 Gohm
+tt       50u   62.02 deg  46.16 deg     22.94 dB  22.12 dB     1.494 MHz    59.8 kohm
+tt       1m    80.34 deg  80.33 deg     26.62 dB  26.61 dB     7.013 MHz    30.2 Mohm
+tt       10m   84.78 deg  84.76 deg     27.55 dB  27.54 dB     22.88 MHz    10.4 Gohm
+ss_cold  50u   52.97 deg  52.99 deg     28.84 dB  28.83 dB     1.187 MHz    4.60 Mohm
+ss_cold  1m    84.97 deg  84.97 deg     30.80 dB  30.79 dB     6.557 MHz    771 Gohm
+ss_cold  10m   93.43 deg  93.41 deg     31.70 dB  31.69 dB     18.05 MHz    2.8 Tohm
+ff_hot   50u   54.91 deg  36.24 deg     20.02 dB  18.28 dB     1.710 MHz    45.7 kohm
+ff_hot   1m    76.65 deg  76.62 deg     24.27 dB  24.26 dB     7.063 MHz    12.7 Mohm
+ff_hot   10m   82.98 deg  82.96 deg     25.71 dB  25.69 dB     23.75 MHz    1.83 Gohm
 ======== ===== ========== ============= ========= ============ ============ ============
 
-Cq of 4.5 pF adds 17 to 18 degrees at 50 uA at tt and ff_hot, where R_AZC is 48 to 55 kohm and its zero
-sits just below the unity-gain frequency. Without it the 50 uA margin at ff_hot, 36.4 degrees, misses the
-specification's 45. At ss_cold and 2.3 V R_AZC is open (443 kohm) and the two columns agree, so the margin
+Cq of 4.5 pF adds 16 to 19 degrees at 50 uA at tt and ff_hot, where R_AZC is 46 to 60 kohm and its zero
+sits just below the unity-gain frequency. Without it the 50 uA margin at ff_hot, 36.2 degrees, misses the
+specification's 45. At ss_cold and 2.3 V R_AZC is open (4.6 Mohm) and the two columns agree, so the margin
 there does not rest on it. From 1 mA up R_AZC is above 10 Mohm at every corner, so the Cq branch is out of
 the loop.

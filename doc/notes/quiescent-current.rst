@@ -25,9 +25,10 @@ current was 51.0 uA there and 52.5 uA at ff, 105 C and 2.3 V. MFIX alone
 drew 19.8 uA at ff_hot, because it follows NB.
 
 MFIX is now 80/4 (10 uA at tt), and the light-load margin it gave up is
-restored by a larger Cq (four units of Cm's size, 4.5 pF). The iq bench at
-50 uA reads 34.3 to 36.5 uA at tt, 27.5 to 30.4 uA at ss_cold and 43.3 to
-45.0 uA at ff_hot between 3.6 V and 2.3 V (``signoff sim signoff/renlo.toml
+restored by a larger Cq (four units of Cm's size, 4.5 pF). With I0 later cut
+to 1.25 uA, the iq bench at 50 uA reads 32.8 to 35.2 uA at tt, 26.3 to
+29.2 uA at ss_cold and 41.3 to 43.2 uA at ff_hot between 3.6 V and 2.3 V, on
+the extracted core (``signoff sim signoff/renlo.toml
 iq --corner C --at vdd=2.3,3.6``). The row ``quiescent_corners`` holds every
 corner at both supply ends to 50 uA. The spread of NB over corners was left
 as it is, since every NB-derived current already scales with it.

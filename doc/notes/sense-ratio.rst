@@ -21,5 +21,7 @@ Fix
 ---
 The copy only has to rise with the load and use up I0 below 1 mA, where the
 margin no longer needs R_AZC (77 to 94 degrees at 1 mA and 10 mA), so it was
-kept and is documented as it is. The schematic comment and the design review
+kept and is documented as it is. I0 was later cut from 2 uA to 1.25 uA, which
+the copy uses up near 0.2 mA, so that R_AZC is open at 1 mA at every corner
+(12.7 Mohm and more, row ``razc_open``). The schematic comment and the design review
 table give the measured ratio.

@@ -48,7 +48,9 @@ error for that current, times three, is the overshoot.
 DB is now released slowly. MGP5, a weak 0.42/8 PMOS on PB, charges CDB (a
 12 um by 12 um MIM to VSS) once D falls, so MGU and MGV let go of V1
 and VG 5 to 7 us after NB is up, after the fastest ramp of the rows has
-ended. The overshoot is then at most 21 mV at tt, ff_hot and ss_cold and
-27 mV at the crossings, and the start-up time at most 16 us (limit 50 us).
+ended. In the sign-off run the overshoot is then at most 15 mV and the
+start-up time at most 11.9 us (limit 50 us); at the crossings they are at
+most 19.5 mV and 17.3 us, and ramps of 3 us, 30 us and 100 us give at most
+74 mV and 20.4 us.
 A slower ramp starts the loop early in the ramp, where the tracking error is
 small.

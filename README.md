@@ -23,36 +23,39 @@ junction areas and estimated wire loads. Run S is the sign-off of 2026-12-24, `m
 signoff/renlo_core.toml` (SIGNOFF PASS). Run C is `signoff sim signoff/renlo.toml <bench> --corner
 <corner>` on the same tree, for rows that name the typical corner only. Run X is `make crossings` of the
 same day (`doc/crossings.rst`). Worst is over every corner, load and supply that the row asks for; mismatch
-rows give mean -/+ 3 sigma of 20 fixed-seed samples.
+rows give mean -/+ 3 sigma of 20 fixed-seed samples. The report of `signoff run signoff/renlo.toml` calls
+its rows "met on the schematic", because the bias block, the pass device and the divider have no layout;
+the core in each of its decks is the extraction of build/layout/renlo_core.gds.
 
 | Row | Limit | Typical | Worst (where) | Source | Run |
 |---|---|---|---|---|---|
 | regulates_tt, output after start-up, 1 mA | 1.746 to 1.854 V | 1.7978 V | 1.7978 V (tt) | extracted core | S |
-| regulates, output after start-up | 1.746 to 1.854 V | 1.797 to 1.798 V | 1.7954 V (ff_hot, 10 mA, 1 ms ramp) | extracted core | S |
+| regulates, output after start-up | 1.746 to 1.854 V | 1.797 to 1.798 V | 1.7954 V (ff_hot, 10 mA, 10 us ramp) | extracted core | S |
 | startup_time | at most 50 us | 10.9 us | 11.9 us (ss_cold, 10 mA, 10 us ramp) | extracted core | S |
-| startup_peak | at most 150 mV | 17.0 mV | 22.9 mV (ff_hot, 50 uA, 10 us ramp) | extracted core | S |
-| phase_margin, 50 uA to 10 mA | at least 45 deg | 63.0 deg at 50 uA | 53.1 deg (ss_cold, 50 uA) | extracted core | S |
-| gain_margin | at least 10 dB | 23.1 dB at 50 uA | 20.2 dB (ff_hot, 50 uA) | extracted core | S |
-| step_dip, 50 uA to 10 mA in 2 us | at most 300 mV | 108.3 mV | 109.5 mV (ff_hot) | extracted core | S |
-| step_peak | at most 300 mV | 103.8 mV | 106.7 mV (ss_cold) | extracted core | S |
-| step_recover_up | at most 10 us | 2.09 us | 2.13 us (ss_cold) | extracted core | S |
-| step_recover_down | at most 10 us | 3.75 us | 3.75 us (tt) | extracted core | S |
-| psrr_10k, 1 mA | at least 35 dB | 36.8 dB | 35.9 dB (ss_cold); 33.6 dB at the crossing ff_hot_rc_high, unmet | extracted core | S, X |
-| psrr_1meg, 1 mA (stretch) | at least 20 dB | 0.46 dB | 0.006 dB (ss_cold), unmet | extracted core | S |
+| startup_peak | at most 150 mV | 7.6 mV | 15.2 mV (ff_hot, 50 uA, 1 ms ramp) | extracted core | S |
+| phase_margin, 50 uA to 10 mA | at least 45 deg | 62.2 deg at 50 uA | 53.1 deg (ss_cold, 50 uA); 47.7 deg at the crossing ss_cold_rc_low | extracted core | S, X |
+| gain_margin | at least 10 dB | 23.0 dB at 50 uA | 20.3 dB (ff_hot, 50 uA) | extracted core | S |
+| step_dip, 50 uA to 10 mA in 2 us | at most 300 mV | 100.7 mV | 104.6 mV (ff_hot) | extracted core | S |
+| step_peak | at most 300 mV | 103.5 mV | 106.5 mV (ss_cold) | extracted core | S |
+| step_recover_up | at most 10 us | 2.11 us | 2.13 us (ss_cold) | extracted core | S |
+| step_recover_down | at most 10 us | 4.07 us | 4.07 us (tt) | extracted core | S |
+| psrr_10k, 1 mA | at least 35 dB | 36.8 dB | 35.9 dB (ss_cold); 33.7 dB at the crossing ff_hot_rc_high, unmet | extracted core | S, X |
+| psrr_1meg, 1 mA (stretch) | at least 20 dB | 0.45 dB | -0.005 dB (ss_cold), unmet | extracted core | S |
 | vout_low, mean - 3 sigma | at least 1.746 V | 1.7791 V | 1.7777 V (ff_hot, 2.3 V) | extracted core | S |
 | vout_high, mean + 3 sigma | at most 1.854 V | 1.8159 V | 1.8163 V (ss_cold, 2.3 V) | extracted core | S |
 | input_offset, mean -/+ 3 sigma | -12 to 12 mV | -5.54 to 5.90 mV | 6.21 mV (ff_hot) | extracted core | S |
 | low_supply, 10 mA, 2.3 V against 3.3 V | at most 2 % | 0.030 % | 0.039 % (ff_hot) | extracted core | S |
-| quiescent, 3.3 V, 50 uA | at most 50 uA | 34.6 uA | row is typical only; 43.6 uA at ff_hot, 27.8 uA at ss_cold | extracted core | S, C |
+| quiescent, 3.3 V, 50 uA | at most 50 uA | 33.1 uA | row is typical only; 41.5 uA at ff_hot, 26.7 uA at ss_cold | extracted core | S, C |
 | model_agreement, 1 mA | at most 6 deg | not measured | no model bench yet | model | pending |
 | output_noise, 10 Hz to 100 kHz, 1 mA (stretch) | at most 250 uVrms | 54.9 uVrms | row is typical only | extracted core, .noise estimate | S |
 | vsns_open (project row) | at most 1.95 V | 1.845 V | row is typical only | extracted core | S |
 | bias_start (project row) | at least 0.5 uA | 0.98 uA | 0.71 uA (ss_cold) | extracted core | S |
-| saturation (project row), least Vds - Vdsat | at least 100 mV | 187 mV | 136 mV (ss_cold); 120 mV at the crossing ss_cold_rc_low | extracted core | S, X |
-| razc_window (project row), R_AZC at 50 uA | 30 to 90 kohm | 54.9 kohm | 48.2 kohm (ff_hot); open at ss_cold, as designed | extracted core | S |
-| quiescent_corners (project row), 2.3 V and 3.6 V | at most 50 uA | 36.5 uA at 2.3 V | 45.1 uA (ff_hot, 2.3 V) | extracted core | S |
-| phase_margin_mismatch (project row), 50 uA, ff_hot | at least 45 deg | 50.1 deg at ff_hot | 50.1 deg (ff_hot); 43.4 deg at the crossing ss_cold_rc_low, unmet | extracted core | S, X |
-| core_offset (core alone, open loop) | -4 to 4 mV | 0.15 mV | 0.42 mV (ff_hot) | extracted core | S |
+| saturation (project row), least Vds - Vdsat | at least 100 mV | 187 mV | 174 mV (ss_cold); 149 mV at the crossing ss_cold_rc_low | extracted core | S, X |
+| razc_window (project row), R_AZC at 50 uA | 30 to 90 kohm | 59.8 kohm | 45.7 kohm (ff_hot); open at 2.3 V when cold or typical, as designed | extracted core | S, X |
+| razc_open (project row), R_AZC at 1 mA | at least 10 Mohm | 30 Mohm | 12.7 Mohm (ff_hot) | extracted core | S |
+| quiescent_corners (project row), 2.3 V and 3.6 V | at most 50 uA | 35.2 uA at 2.3 V | 43.2 uA (ff_hot, 2.3 V) | extracted core | S |
+| phase_margin_mismatch (project row), 50 uA, ff_hot | at least 45 deg | 55.1 deg nominal at ff_hot | 50.7 deg (ff_hot); 43.4 deg at the crossing ss_cold_rc_low, unmet | extracted core | S, X |
+| core_offset (core alone, open loop) | -4 to 4 mV | 0.25 mV | 0.42 mV (ff_hot) | extracted core | S |
 | core_area | at most 30,000 um2 | 27,356 um2 | 212.4 um by 128.8 um | layout | S |
 
 The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and matches
