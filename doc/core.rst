@@ -43,7 +43,7 @@ The clamp MCLP, MCLD and MCL then holds GR at 0.35 V to 0.45 V, so that MAM and 
 R_AZC is open. The margin there does not rest on it (``doc/nodal.rst``, ``doc/crossings.rst``).
 
 The power-on guard holds V1 and VG at VIN while NB is dead, so the pass device stays off. Once NB is up,
-MGP5 charges CDB from PB and the guard lets go 5 to 7 us later, after a 10 us supply ramp has ended.
+MGP5 charges CDB from PB and the guard lets go 10 to 13 us later, after a 10 us supply ramp has ended.
 
 Operating points
 ----------------

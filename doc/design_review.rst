@@ -239,7 +239,7 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
      - Cq of 4.5 pF brought the start-up overshoot back to 187 mV at tt, 50 uA and a 10 us ramp, since stage 1
        had to charge Cm and Cq at the ramp rate once the guard let go.
      - serious
-     - The guard lets go 5 to 7 us after NB is up, through CDB charged from PB
+     - The guard lets go 10 to 13 us after NB is up, through CDB charged from PB
        (``doc/notes/startup-overshoot.rst``).
      - startup_peak and startup_time at every corner; the startup bench at the crossings
    * - 12
@@ -288,7 +288,7 @@ figures below are from those runs unless the row says otherwise.
      - The guard's slow release, worked with the plan's 20 nA, would take 30 to 42 us and push the start-up
        time to the 50 us limit.
      - serious
-     - Not reproduced. The plan's current was wrong: MGP5 charges CDB in 5 to 7 us. Start-up with 3 us,
+     - Not reproduced. The plan's current was wrong: the guard lets go 10 to 13 us after NB is up. Start-up with 3 us,
        30 us and 100 us ramps at tt, ss_cold, ff_hot and ss, -40 C, 3.6 V takes at most 20.4 us, with at most
        74 mV of overshoot. The schematic comment no longer gives a current.
      - startup_time and startup_peak (10 us and 1 ms ramps); the startup bench at the crossings

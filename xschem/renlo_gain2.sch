@@ -24,7 +24,7 @@ CGU lifts D with VIN on a fast ramp, before the
 chain can
 MGN2 1/1 holds DB low while D is high. Once D falls,
 MGP5, a weak 0.42/8 source on PB, charges CDB (0.3 pF),
-so the guard lets go 5 to 7 us after NB is up:
+so the guard lets go 10 to 13 us after NB is up:
 a 10 us supply ramp is over by then, and the loop does not
 have to track it with Cm and Cq on V1. MGU 2/1 and MGV 4/0.5
 only need to win against stage 1's and stage 2's bias

@@ -47,7 +47,8 @@ error for that current, times three, is the overshoot.
 
 DB is now released slowly. MGP5, a weak 0.42/8 PMOS on PB, charges CDB (a
 12 um by 12 um MIM to VSS) once D falls, so MGU and MGV let go of V1
-and VG 5 to 7 us after NB is up, after the fastest ramp of the rows has
+and VG 10 to 13 us after NB is up (VIN - DB under 1 V at tt, ss_cold and
+ff_hot, from the startup deck with a 10 us ramp), after the fastest ramp of the rows has
 ended. In the sign-off run the overshoot is then at most 15 mV and the
 start-up time at most 11.9 us (limit 50 us); at the crossings they are at
 most 19.5 mV and 17.3 us, and ramps of 3 us, 30 us and 100 us give at most
