@@ -385,6 +385,11 @@ def configuration():
     return corners, netlists
 
 
+# Use the sign-off's ngspice settings, since hsa changes how the kit's models are read
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
 # Take the kit's section for the corner's process and swap in its resistor and capacitor parameters.
 # The combined library pairs every process with nominal passives, so ss_cold and ff_hot cannot use .lib.
 def library_text(corner):
@@ -622,8 +627,7 @@ def parse_prints(text, listed):
 def run_deck(deck, listed):
     progress(f"running ngspice on {deck}")
 
-    # Use the sign-off's ngspice settings, since hsa changes how the kit's models are read
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(deck.parent)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (deck.parent / "op.log").write_text(log)

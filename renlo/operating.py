@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from renlo.netlist import NetlistError, flatten, lookup, read
+from renlo.nodal import write_spiceinit
 
 ROOT = Path(__file__).absolute().parents[1]
 LOADS = ("50u", "1m", "10m")
@@ -126,7 +127,7 @@ def write_deck(folder, header, netlist, found):
 
 
 def run(deck):
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(deck.parent)
     progress(f"running ngspice on {deck}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     (deck.parent / "operating.log").write_text(result.stdout + result.stderr)
