@@ -12,8 +12,9 @@ Cause
 -----
 V1 must follow VIN to hold stage 2's input, and stage 1's 5 uA tail has to
 slew Cm and, through R_AZC, Cq at the supply's rate. While V1 lags, M7 pulls
-VG down and the pass device sources more than the load takes. Without Cq the
-2 us rise lifts the output by 155 mV at ss_cold.
+VG down and the pass device sources more than the load takes. Without Cq, in a
+schematic run with the earlier 2 uA I0, the 2 us rise lifted the output by
+155 mV at ss_cold against 969 mV with it.
 
 Fix
 ---
