@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := renlo_ota renlo_gain2 renlo_comp renlo_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout picture sim signoff test nodal crossings clean
+.PHONY: all netlists layout picture sim signoff test records datasheet crossings clean
 
 all: netlists layout
 
@@ -57,8 +57,24 @@ signoff: netlists layout
 test:
 	$(PYTHON) -m pytest -v tests
 
-nodal:
-	$(PYTHON) -m renlo.nodal
+# Write the model's long records at each corner: margin against load and output capacitance, and PSRR
+RECORDS ?= build/records
+MODEL_CELLS := "renlo_core", "renlo_bias", "renlo_pass", "renlo_divider"
+
+records: netlists layout
+	@mkdir -p $(RECORDS)
+	{ cat signoff/renlo.toml; printf '\n[[bench]]\nname = "records"\ncommand = "python3 -m renlo.model --records"\ncell = [%s]\n' '$(MODEL_CELLS)'; } > $(RECORDS)/records.toml
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(RECORDS)/records.toml records --corner $$corner --out $(RECORDS)/sim || exit 1; \
+		mkdir -p $(RECORDS)/$$corner && cp $(RECORDS)/sim/spec/records/$$corner/*.csv $(RECORDS)/$$corner/ || exit 1; \
+	done
+	cp $(RECORDS)/tt/*.csv $(RECORDS)/
+
+# Draw the datasheet's plots and characteristics table from a sign-off run and the model's records
+RUN ?= build/signoff/renlo
+
+datasheet:
+	$(PYTHON) doc/figures/plot.py --run $(RUN) --records $(RECORDS) --out doc/figures
 
 # Run each block's shortest benches at the corner crossings, outside CI
 crossings: netlists layout

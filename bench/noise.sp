@@ -72,6 +72,10 @@ end
 * Print figures
 setplot $noiseplot
 print vn_uvrms
+
+* Write the output noise density for the datasheet
+setplot previous
+write noise.raw onoise_spectrum
 .endc
 
 .end

@@ -40,6 +40,11 @@ let rejection = -db(v(vout)/v(vin))
 let psrr_10k_db = rejection[0]
 let psrr_1meg_db = rejection[2]
 print psrr_10k_db psrr_1meg_db
+
+* Sweep the rejection curve for the datasheet
+ac dec 20 10 100meg
+let psrr_db = -db(v(vout)/v(vin))
+write psrr.raw psrr_db
 .endc
 
 .end

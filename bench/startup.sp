@@ -37,7 +37,7 @@ bsink vout 0 i={iload}*tanh(max(v(vout),0)/0.1)
 bsinklate voutlate 0 i={iload}*tanh(max(v(voutlate),0)/0.1)
 
 .control
-save v(vout) v(voutlate)
+save v(vout) v(voutlate) v(vin) v(vref)
 save @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xlate.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -87,6 +87,10 @@ let ton = (tonearly + tonlate + abs(tonearly - tonlate))/2
 let peak = (peakearly + peaklate + abs(peakearly - peaklate))/2
 let ibias = (ibiasearly + ibiaslate - abs(ibiasearly - ibiaslate))/2
 let istart = (istartearly + istartlate + abs(istartearly - istartlate))/2
+
+* Write the early timing's waveforms for the datasheet
+* This comes first because the figure vout below replaces the node vector v(vout).
+write startup.raw v(vin) v(vout) v(vref)
 
 * Print figures
 let vout = vworst

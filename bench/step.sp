@@ -23,7 +23,7 @@ xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=165 m=165 $ 165 x (30.15
 isink vout 0 pwl(0 50u {trise} 50u {trise+2u} 10m {tfall} 10m {tfall+2u} 50u)
 
 .control
-save v(vout)
+save v(vout) @isink[current]
 
 * Run the step from the 50 uA operating point
 tran 5n $&tstop 0 20n
@@ -62,6 +62,9 @@ let peak_mv = peak*1e3
 let recover_up_us = recoverup*1e6
 let recover_down_us = recoverdown*1e6
 print dip_mv peak_mv recover_up_us recover_down_us
+
+* Write the waveform for the datasheet
+write step.raw v(vout) @isink[current]
 .endc
 
 .end

@@ -323,3 +323,43 @@ figures below are from those runs unless the row says otherwise.
      - MCLD is 0.5/4 in place of 1/4, which lifts the clamp to 0.35 V to 0.45 V; MAM then keeps 226 mV. R_AZC
        is then open at 2.3 V at tt, where the margin at 50 uA is 52.6 degrees on the extracted core.
      - operating bench at tt_low in ``make crossings``; row ``saturation``
+
+Review of a proposed change: Cq returned to VIN
+-----------------------------------------------
+
+The line-step row missed on the extracted core, and a schematic trial that moved Cq's bottom plates from VSS
+to VIN met it (``doc/notes/line-step.rst``). Before any layout work, a reviewer who had no part in the change
+read the specification and the changed plan and worked cases by hand and numpy arithmetic, with no
+simulation. The change was not adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Start from a dead supply at 2.3 V, ss, -40 C or 27 C and 50 uA, then step VIN to 3.6 V in 5 us. R_AZC is
+       open at 2.3 V, so after the guard lets go the Cq node stays about 0.65 V above V1 for tens of
+       milliseconds. On the step R_AZC conducts again and about 2.9 pC enters V1, which cuts the pass device
+       off for about 0.6 us and dips the output by about 100 mV, close to the 150 mV row. A line-step bench
+       that starts from an operating point cannot show it.
+     - moderate
+     - Not built, since the change was not adopted. The fix would hold GF low for a few tens of microseconds
+       after the guard lets go, so that R_AZC equalizes Cq once V1 has settled.
+     - a start-up transient followed by a supply step, not yet written
+   * - 2
+     - The specification returns Cq from the Miller path to a quiet ground. The supply is the node that the
+       PSRR row disturbs, so the change departs from the stated technique, though it is sound in small
+       signal (V1 follows VIN, so the branch carries no ripple current).
+     - moderate
+     - Cq stays on VSS. The line-step row stays open in ``signoff/pending`` with the three attempts, and the
+       datasheet states a supply slew limit.
+     - pending (renlo:spec:line_step)
+
+The reviewer found no fault in the margins, the 10 kHz and light-load supply rejection, the load step,
+mismatch or the drawn array, and noted that at 10 kHz and 1 mA the rejection is set by Cm alone, about
+20 log(gm1 / (3 omega Cm)), which is 35.4 dB at gm1 of 50 uS and 33.5 dB at 40 uS.

@@ -1,5 +1,8 @@
 # Return ratio and stability margins
 
+# python-control has no Tian formula, and its stability_margins gives no gain margin where the phase never
+# reaches -180 deg and reads a wrong-polarity loop on the wrapped phase, so the loop bench keeps this code.
+
 from dataclasses import dataclass, field
 
 import numpy as np

@@ -1,23 +1,16 @@
 # Nodal small-signal model of the loop
 
-import argparse
-import os
 import re
-import subprocess
-import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
-from renlo.margins import MarginError, tian_return_ratio, worst_margins
+from renlo.margins import tian_return_ratio, worst_margins
 from renlo.netlist import NetlistError, flatten, lookup, read, wiring
 
 ROOT = Path(__file__).absolute().parents[1]
-LOADS = ("50u", "1m", "10m")
-WORKERS = 2
 
 # Same points as the loop bench's "ac dec 20 10 1g"
 FREQ = np.logspace(1, 9, 161)
@@ -66,10 +59,6 @@ DIVIDER_PORTS = ["VSNS", "FB", "VSS"]
 
 class NodalError(Exception):
     pass
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # Network of conductances, capacitances and transconductances, ground is None
@@ -143,6 +132,84 @@ class Network:
                 stamp(matrix, ((a, 1), (b, -1)), ((a, 1), (b, -1)), element.value)
         return names, conductance, capacitance
 
+    # Merge node drop into node keep, as a short between them
+    def joined(self, keep, drop):
+        def rename(node):
+            return keep if node == drop else node
+
+        joined = Network()
+        for element in self.elements:
+            joined.elements.append(Element(element.kind, tuple(rename(node) for node in element.nodes),
+                                           element.value, element.label, element.group))
+        return joined
+
+    # Solve for node voltages with a current injected into each node of drive, at every frequency
+    def response(self, freq, drive):
+        names, conductance, capacitance = self.matrices()
+        injection = np.zeros(len(names), dtype=complex)
+        for node, current in drive.items():
+            if node not in names:
+                raise NodalError(f"the driven node {node} is not in the network")
+            injection[names.index(node)] += current
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        try:
+            voltages = np.linalg.solve(conductance + s[:, None, None] * capacitance,
+                                       np.broadcast_to(injection, (len(s), len(names)))[..., None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise NodalError("the nodal matrix is singular, so some node has no path to ground") from None
+        return {name: voltages[:, k] for k, name in enumerate(names)}
+
+    # Open the loop at the transconductances of one group, which must share their controlling nodes.
+    # The group's current becomes an input b u and its controlling voltage the output c x.
+    def opened(self, group):
+        controlled = [element for element in self.elements if element.group == group]
+        if not controlled or any(element.kind != "gm" for element in controlled):
+            raise NodalError(f"group {group!r} holds no transconductance to open the loop at")
+        controls = {element.nodes[2:] for element in controlled}
+        if len(controls) != 1:
+            raise NodalError(f"the transconductances of group {group!r} have different controlling nodes")
+        names, conductance, capacitance = self.without(group).matrices()
+        index = {name: k for k, name in enumerate(names)}
+        b, c = np.zeros(len(names)), np.zeros(len(names))
+        for element in controlled:
+            out_of, into = element.nodes[:2]
+            if out_of is not None:
+                b[index[out_of]] -= element.value
+            if into is not None:
+                b[index[into]] += element.value
+        plus, minus = controls.pop()
+        for node, sign in ((plus, 1), (minus, -1)):
+            if node is not None:
+                if node not in index:
+                    raise NodalError(f"the controlling node {node} of group {group!r} is not in the network")
+                c[index[node]] = sign
+        return names, conductance, capacitance, b, c
+
+    # Poles of the opened loop, the generalized eigenvalues of G + sC, with each mode's node voltages
+    def poles(self, group):
+        names, conductance, capacitance, _, _ = self.opened(group)
+        values, vectors = scipy.linalg.eig(-conductance, capacitance)
+        return finite_roots(values, vectors, names)
+
+    # Zeros of the opened loop's transfer from b to c, from the Rosenbrock pencil
+    def zeros(self, group):
+        names, conductance, capacitance, b, c = self.opened(group)
+        size = len(names)
+        system = np.zeros((size + 1, size + 1))
+        system[:size, :size], system[:size, size], system[size, :size] = conductance, -b, c
+        storage = np.zeros((size + 1, size + 1))
+        storage[:size, :size] = capacitance
+        values, vectors = scipy.linalg.eig(-system, storage)
+        return finite_roots(values, vectors[:size], names)
+
+    # Return ratio of the opened loop, T = -c (G + sC)^-1 b
+    def opened_ratio(self, freq, group):
+        names, conductance, capacitance, b, c = self.opened(group)
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        solved = np.linalg.solve(conductance + s[:, None, None] * capacitance,
+                                 np.broadcast_to(b, (len(s), len(names)))[..., None].astype(complex))[..., 0]
+        return -solved @ c
+
     # Break the network with a series source from pin to load and solve both Tian runs
     def return_ratio(self, freq, pin, load):
         names, conductance, capacitance = self.matrices()
@@ -169,6 +236,18 @@ class Network:
         voltage_run, current_run = solution[..., 0], solution[..., 1]
         return tian_return_ratio(voltage_run[:, p], voltage_run[:, q], voltage_run[:, size],
                                  current_run[:, p], current_run[:, size])
+
+
+# Keep the finite roots below 100 GHz, sorted by magnitude, with each root's node voltages
+LIMIT = 2 * np.pi * 1e11
+
+
+def finite_roots(values, vectors, names):
+    keep = np.isfinite(values) & (np.abs(values) < LIMIT)
+    values, vectors = values[keep], vectors[:, keep]
+    order = np.argsort(np.abs(values))
+    shapes = [dict(zip(names, np.abs(vectors[:, k]) / np.max(np.abs(vectors[:, k])))) for k in order]
+    return values[order], shapes
 
 
 # Small-signal MOS
@@ -232,6 +311,7 @@ class Resistor:
     label: str
     resistance: float = 0.0
     end_capacitance: tuple = (0.0, 0.0)
+    head: float = 0.0
 
 
 @dataclass
@@ -273,7 +353,8 @@ def operating_point(values, top):
         if resistance <= 0:
             raise NodalError(f"{unit.path}: resistance {resistance:.4g} ohm")
         ends = tuple(require(values, (unit.path, end), f"{end} capacitance of {unit.path}") for end in ("xc0", "xc1"))
-        resistors.append(Resistor(unit.path, unit.ends, unit.label, resistance, ends))
+        head = require(values, (unit.path, "rhead"), f"rhead of {unit.path}")
+        resistors.append(Resistor(unit.path, unit.ends, unit.label, resistance, ends, head))
 
     return OperatingPoint(devices=devices, core_wiring=top.core_wiring, cm=groups["cm"], cq=groups["cq"],
                           load_capacitance=require(values, ("load", "c"), "load capacitance"),
@@ -292,8 +373,10 @@ def build_network(op):
     # Split the pair's current with the tail moving as a source follower of FB
     follower = m1.gm + m1.gmbs + m2.gm + m2.gmbs + mt.gds
     tail_gain = m1.gm / follower
-    network.transconductance("X", None, "FB", None, m1.gm * (1 - (m1.gm + m1.gmbs) / follower), "M1 pair half")
-    network.transconductance("V1", None, "FB", None, -(m2.gm + m2.gmbs) * tail_gain, "M2 pair half")
+    network.transconductance("X", None, "FB", None, m1.gm * (1 - (m1.gm + m1.gmbs) / follower), "M1 pair half",
+                             group="pair")
+    network.transconductance("V1", None, "FB", None, -(m2.gm + m2.gmbs) * tail_gain, "M2 pair half",
+                             group="pair")
     network.capacitance("FB", None, m1.branch("gs") * (1 - tail_gain), "M1 Cgs against the tail")
     network.capacitance("FB", None, m1.branch("gb"), "M1 Cgb")
     network.capacitance("FB", "X", m1.branch("gd"), "M1 Cgd")
@@ -358,99 +441,8 @@ def margins(network, label):
     return worst_margins([(FREQ, ratio, label)])
 
 
-# Corners, library and deck
 
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise NodalError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NodalError(f"{path}: {error}") from None
-
-
-def configuration():
-    config = read_toml(ROOT / "signoff" / "renlo.toml")
-    if "include" not in config:
-        raise NodalError("signoff/renlo.toml includes no limits file")
-    limits = read_toml(ROOT / config["include"])
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    if not corners:
-        raise NodalError(f"{config['include']} defines no corners")
-    library = config.get("library", {})
-    if "cells" not in library or "schematic" not in library:
-        raise NodalError("signoff/renlo.toml has no [library] cells and schematic pattern")
-    netlists = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
-    return corners, netlists
-
-
-# Use the sign-off's ngspice settings, since hsa changes how the kit's models are read
-def write_spiceinit(folder):
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-
-
-# Take the kit's section for the corner's process and swap in its resistor and capacitor parameters.
-# The combined library pairs every process with nominal passives, so ss_cold and ff_hot cannot use .lib.
-def library_text(corner):
-    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    path = combined / "sky130.lib.spice"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NodalError(f"{path}: no such model library (PDK_ROOT is {combined.parents[2]})") from None
-
-    process = corner["process"]
-    match = re.search(rf"^\.lib\s+{re.escape(process)}\s*\n(.*?)^\.endl\s+{re.escape(process)}\b", text,
-                      flags=re.MULTILINE | re.DOTALL)
-    if not match:
-        raise NodalError(f"{path}: no section {process}")
-    section = match.group(1)
-
-    for kind in ("res", "cap"):
-        level = corner.get(kind, "nom")
-        if level not in ("nom", "high", "low"):
-            raise NodalError(f"corner {corner['name']}: {kind} level {level!r} is not nom, high or low")
-        nominal = f"parameters_{kind}_nom.spice"
-        if nominal not in section:
-            raise NodalError(f"{path}: section {process} does not include {nominal}")
-        section = section.replace(nominal, f"parameters_{kind}_{level}.spice")
-
-    lines = []
-    for line in section.splitlines():
-        include = re.match(r"\.include\s+(\S+)\s*$", line)
-        if include:
-            target = combined / include.group(1).strip("\"'")
-            if not target.exists():
-                raise NodalError(f"{target}: no such model file")
-            line = f".include {target}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
-# Take the loop bench's netlist, title and control section left out, with the load set
-def bench_netlist(load):
-    path = ROOT / "bench" / "loop.sp"
-    try:
-        lines = path.read_text().splitlines()[1:]
-    except FileNotFoundError:
-        raise NodalError(f"{path}: no such bench") from None
-    netlist, includes, loads = [], 0, 0
-    for line in lines:
-        if line.strip().lower().startswith(".control"):
-            break
-        if re.match(r'\.include\s+"?\.\./spice/renlo\.spice"?\s*$', line.strip()):
-            line = f".include {ROOT / 'spice' / 'renlo.spice'}"
-            includes += 1
-        elif re.match(r"\.param\s+iload\s*=", line.strip()):
-            line = f".param iload={load}"
-            loads += 1
-        netlist.append(line)
-    if includes != 1 or loads != 1:
-        raise NodalError(f"{path}: expected one include of ../spice/renlo.spice and one .param iload, "
-                         f"found {includes} and {loads}")
-    return netlist
-
+# Netlists and decks
 
 def subckt_lines(path, name):
     lines, inside = [], False
@@ -588,25 +580,6 @@ def probes(top):
     return listed
 
 
-def write_deck(folder, corner_name, corner, load, netlists, listed):
-    for path in netlists:
-        if not path.exists():
-            raise NodalError(f"{path}: no such block netlist (run make netlists)")
-    lines = [f"Renlo nodal model operating point, {corner_name}, iload {load}",
-             library_text(corner),
-             f".param vdd={corner['vdd']}",
-             f".temp {corner['temp']}"]
-    lines += [f".include {path}" for path in netlists]
-    lines += bench_netlist(load)
-    lines += ["", ".control", "set num_threads=1", "op"]
-    lines += [f"print {probe}" for _, probe in listed]
-    lines += [".endc", ".end", ""]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "op.sp"
-    deck.write_text("\n".join(lines))
-    return deck
-
-
 def parse_prints(text, listed):
     printed = {}
     for line in text.splitlines():
@@ -622,122 +595,3 @@ def parse_prints(text, listed):
             values[key] = values.get(key, 0.0) + printed[probe.lower()]
     missing = [probe for key, probe in listed if probe.lower() not in printed]
     return values, missing
-
-
-def run_deck(deck, listed):
-    progress(f"running ngspice on {deck}")
-
-    write_spiceinit(deck.parent)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (deck.parent / "op.log").write_text(log)
-    if run.returncode != 0:
-        raise NodalError(f"{deck}: ngspice exited with {run.returncode} (log in {deck.parent / 'op.log'})")
-    values, missing = parse_prints(run.stdout, listed)
-    if missing:
-        raise NodalError(f"{deck}: {len(missing)} operating-point values missing, first {missing[0]} "
-                         f"(log in {deck.parent / 'op.log'})")
-    return values
-
-
-# Figures for one load
-
-@dataclass
-class Result:
-    load: str
-    cq: bool
-    pm_deg: float
-    gm_db: float
-    ugf_hz: float
-    razc_kohm: float
-    notes: list
-
-
-def analyse(op, load, with_cq):
-    network = build_network(op)
-    if not with_cq:
-        network = network.without("cq")
-    label = f"{load} {'with' if with_cq else 'without'} Cq"
-    found = margins(network, label)
-    return Result(load=load, cq=with_cq, pm_deg=found.pm_deg, gm_db=found.gm_db, ugf_hz=found.ugf_hz,
-                  razc_kohm=1e-3 / op.devices["mrazc"].gds, notes=found.notes)
-
-
-def check_regulation(op, load):
-    if abs(op.vout - 1.8) > 0.1:
-        raise NodalError(f"iload {load}: the output sits at {op.vout:.3f} V, not near 1.8 V, "
-                         "so the operating point is not a regulating one")
-
-
-def describe(op, load):
-    d = op.devices
-    progress(f"iload {load}: vout {op.vout:.4f} V, gm M1 {d['m1'].gm * 1e6:.1f} uS, M7 {d['m7'].gm * 1e6:.1f} uS, "
-             f"M8 {d['m8'].gm * 1e6:.1f} uS, M10 {d['m10'].gm * 1e3:.3f} mS, MP {d['mp'].gm * 1e3:.3f} mS, "
-             f"Cm {op.cm * 1e12:.3f} pF, Cq {op.cq * 1e12:.3f} pF, CL {op.load_capacitance * 1e12:.1f} pF, "
-             f"R_AZC {1e-3 / d['mrazc'].gds:.4g} kohm")
-
-
-def parse_loads(text):
-    loads = [load.strip() for load in text.split(",") if load.strip()]
-    for load in loads:
-        if not re.fullmatch(r"\d+(\.\d+)?(e-?\d+)?[munp]?", load):
-            raise NodalError(f"load {load!r} is not a current such as 50u or 1m")
-    if not loads:
-        raise NodalError("no load given")
-    return loads
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m renlo.nodal",
-                                     description="Nodal small-signal check of the compensation")
-    parser.add_argument("--corner", default="tt", choices=("tt", "ss_cold", "ff_hot"))
-    parser.add_argument("--load", default=",".join(LOADS), help="load currents, comma-separated")
-    parser.add_argument("--no-cq", action="store_true", help="add rows with the Cq branch removed from the matrix")
-    parser.add_argument("--core", type=Path, help="a netlist of renlo_core to use in place of the schematic's, "
-                                                  "such as build/extracted/renlo_core.spice")
-    arguments = parser.parse_args(argv)
-
-    try:
-        loads = parse_loads(arguments.load)
-        corners, netlists = configuration()
-        if arguments.core:
-            if not arguments.core.exists():
-                raise NodalError(f"{arguments.core}: no such netlist")
-            netlists = [arguments.core.absolute() if path.name == "renlo_core.spice" else path for path in netlists]
-        if arguments.corner not in corners:
-            raise NodalError(f"the limits file has no corner {arguments.corner}")
-        corner = corners[arguments.corner]
-        top = top_level(netlists)
-        listed = probes(top)
-
-        # Write one operating-point deck per load and run two at a time
-        decks = [write_deck(ROOT / "build" / "nodal" / arguments.corner / load, arguments.corner, corner, load,
-                            netlists, listed) for load in loads]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = list(pool.map(lambda deck: run_deck(deck, listed), decks))
-
-        results = []
-        for load, values in zip(loads, runs):
-            op = operating_point(values, top)
-            describe(op, load)
-            check_regulation(op, load)
-            results.append(analyse(op, load, True))
-            if arguments.no_cq:
-                results.append(analyse(op, load, False))
-    except (NodalError, MarginError, NetlistError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    print(f"corner {arguments.corner}")
-    print(f"{'load':>6} {'cq':>8} {'pm_deg':>8} {'gm_db':>8} {'ugf_hz':>11} {'razc_kohm':>11}")
-    for result in results:
-        print(f"{result.load:>6} {'with' if result.cq else 'without':>8} {result.pm_deg:8.2f} {result.gm_db:8.2f} "
-              f"{result.ugf_hz:11.4g} {result.razc_kohm:11.4g}")
-    for result in results:
-        for note in result.notes:
-            print(note)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,13 +1,11 @@
 # Operating-point bench: saturation margins, R_AZC and supply currents by block
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from renlo.netlist import NetlistError, flatten, lookup, read
-from renlo.nodal import write_spiceinit
+from renlo.command import CommandError, environment, progress, run_ngspice
 
 ROOT = Path(__file__).absolute().parents[1]
 LOADS = ("50u", "1m", "10m")
@@ -65,17 +63,6 @@ class OperatingError(Exception):
     pass
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise OperatingError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 # Match every MOS device of the schematic to its fingers in the simulated netlist
 def devices(netlist):
     schematic_cells, simulated_cells = read(SCHEMATIC), read([netlist])
@@ -124,18 +111,6 @@ def write_deck(folder, header, netlist, found):
     deck = folder / "operating.sp"
     deck.write_text("\n".join(lines))
     return deck
-
-
-def run(deck):
-    write_spiceinit(deck.parent)
-    progress(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    (deck.parent / "operating.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise OperatingError(f"{deck}: ngspice exited with {result.returncode}")
-    if re.search(r"^\s*error", result.stdout + result.stderr, flags=re.IGNORECASE | re.MULTILINE):
-        raise OperatingError(f"{deck}: ngspice reported an error (log in operating.log)")
-    return result.stdout
 
 
 # Split the printed values by the load that each op ran at
@@ -212,8 +187,8 @@ def main():
         found = devices(netlist)
         progress(f"found {len(found)} devices in {netlist}")
         deck = write_deck(folder, header, netlist, found)
-        least, results = figures(parse(run(deck)), found)
-    except (NetlistError, OperatingError) as error:
+        least, results = figures(parse(run_ngspice(deck, "operating.log")), found)
+    except (NetlistError, OperatingError, CommandError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

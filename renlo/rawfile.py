@@ -1,5 +1,7 @@
 # ngspice raw file reader
 
+# spicelib 1.6.4 reads a truncated binary file and a garbled Flags line without an error, so this reader stays.
+
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -1,5 +1,6 @@
 # Shared test set-up
 
+import os
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Import the package from this work tree
 sys.path.insert(0, str(ROOT))
@@ -26,13 +28,13 @@ def run_deck(name, folder):
 # Run a bench deck with a stand-in regulator from tests/cases in place of spice/renlo.spice, and return the
 # figures named, as the deck printed them last
 def run_bench_with_stub(folder, bench, stub, parameters, names):
-    from renlo.nodal import library_text, write_spiceinit
+    from renlo.command import write_spiceinit
 
     deck = (ROOT / "bench" / bench).read_text()
     stub_path = (CASES / stub).resolve()
     values = " ".join(f"{name}={value}" for name, value in parameters.items())
     deck = deck.replace('.include "../spice/renlo.spice"',
-                        f'{library_text({"name": "tt", "process": "tt"})}\n.include "{stub_path}"\n.param {values}')
+                        f'.lib "{LIBRARY}" tt\n.include "{stub_path}"\n.param {values}')
     assert str(stub_path) in deck, f"bench/{bench} no longer includes ../spice/renlo.spice"
     (folder / bench).write_text(deck)
     write_spiceinit(folder)

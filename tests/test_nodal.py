@@ -186,18 +186,3 @@ def test_fingers_are_summed():
     values, missing = nodal.parse_prints(text, listed)
     assert values == {("mp", "gm"): pytest.approx(4.0e-03)}
     assert missing == []
-
-
-def test_corner_library_swaps_passives():
-    text = nodal.library_text({"name": "ss_cold", "process": "ss", "res": "high", "cap": "high"})
-    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
-    print("\n".join(includes[:3]))
-    assert any(path.endswith("continuous/parameters_res_high.spice") for path in includes)
-    assert any(path.endswith("continuous/parameters_cap_high.spice") for path in includes)
-    assert not any("_nom.spice" in path for path in includes)
-    assert all(Path(path).is_absolute() and Path(path).exists() for path in includes)
-
-
-def test_unknown_process_is_an_error():
-    with pytest.raises(NodalError, match="no section nokit"):
-        nodal.library_text({"name": "nokit", "process": "nokit"})
