@@ -74,7 +74,7 @@ records: netlists layout
 RUN ?= build/signoff/renlo
 
 datasheet:
-	$(PYTHON) doc/figures/plot.py --run $(RUN) --records $(RECORDS) --out doc/figures
+	$(PYTHON) doc/figures/plot.py --run $(RUN) --records $(RECORDS) --out doc/figures --datasheet doc/datasheet.md
 
 # Run each block's shortest benches at the corner crossings, outside CI
 crossings: netlists layout

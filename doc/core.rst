@@ -40,7 +40,7 @@ needs it and Cq would otherwise load V1 against supply ripple.
 At 2.3 V, when cold or typical, V1 sits too low for R_AZC to conduct, and the stack MLV and MR runs out of
 headroom.
 The clamp MCLP, MCLD and MCL then holds GR at 0.35 V to 0.45 V, so that MAM and MFL stay saturated, and
-R_AZC is open. The margin there does not rest on it (``doc/nodal.rst``, ``doc/crossings.rst``).
+R_AZC is open. The margin there does not rest on it (``doc/model.rst``, ``doc/crossings.rst``).
 
 The power-on guard holds V1 and VG at VIN while NB is dead, so the pass device stays off. Once NB is up,
 MGP5 charges CDB from PB and the guard lets go 10 to 13 us later, after a 10 us supply ramp has ended.

@@ -23,7 +23,7 @@ Plan review
        has right-half-plane pairs at every load.
      - serious
      - Cm lands on V1 directly.
-     - loop bench, rows phase_margin and gain_margin at every load and corner; ``python3 -m renlo.nodal``
+     - loop bench, rows phase_margin and gain_margin at every load and corner; the model bench
    * - 2
      - The pass device's Cgd cannot act as the inner Miller capacitor against 300 pF, and a fixed VG
        load leaves VG's pole under the Miller loop's crossover at 1 mA to 10 mA.
@@ -41,8 +41,7 @@ Plan review
      - serious
      - The nodal model is broken at the loop bench's probe and uses the same Tian code. R_AZC's gate is
        filtered near 0.3 MHz. Stage 2 has no sensed boost, so no loop lies outside the probe.
-     - ``python3 -m renlo.nodal`` against the loop bench at typical (``doc/nodal.rst``). The row
-       model_agreement is pending until the model bench exists.
+     - the model bench against the loop bench, row model_agreement (``doc/model.rst``)
    * - 5
      - PSRR at 10 kHz falls under 35 dB at ss_cold when Cq on a VIN-following node is counted.
      - serious
@@ -77,7 +76,7 @@ Plan review
      - moderate
      - R_AZC sits at V1 with its body on its source. At ss_cold and 2.3 V it reads about 0.8 Mohm at
        50 uA, and the margin there does not rest on it.
-     - loop bench at ss_cold; with and without Cq in ``doc/nodal.rst``
+     - loop bench at ss_cold; with and without Cq in ``doc/model.rst``
    * - 11
      - An open VSNS sends VOUT to VIN, and an open REF leaves the native gates floating.
      - moderate
@@ -124,8 +123,8 @@ Second reading
      - The suggested stage-2 cascode source was simulated and lost 8 degrees at 50 uA, so Cq and
        R_AZC run from V1 to VSS (``doc/notes/cq-placement.rst``). With Cq disconnected the margin at
        50 uA falls from 59.6 to 49.4 degrees at typical and from 49.4 to 38.3 degrees at ff_hot
-       (``python3 -m renlo.nodal --no-cq``, which agrees with the loop bench within 0.2 degrees).
-     - loop bench; ``python3 -m renlo.nodal --no-cq``
+       (``python3 -m renlo.nodal --no-cq``, the nodal command of that tree, which agrees with the loop bench within 0.2 degrees).
+     - loop bench; the model bench's ``pm_50u_without_cq_deg``
    * - 3
      - Subtracting the sensed current from a fixed one cannot set R_AZC over bias spread.
      - fixed
@@ -180,7 +179,7 @@ row names the run that shows the fix, on the schematic unless it says otherwise.
        rest on R_AZC: 53.0 degrees at ss_cold and 50 uA with and without Cq on the extracted core. Where it
        does rest on it, R_AZC reads 46 to 88 kohm at 50 uA (``doc/notes/razc-control-headroom.rst``).
      - rows ``razc_window`` (30 to 90 kohm at tt and ff_hot) and ``saturation``;
-       ``python3 -m renlo.nodal --corner ss_cold --no-cq``
+       the model bench's ``pm_50u_without_cq_deg`` at ss_cold
    * - 3
      - M_SEN is not a 1:1000 copy: 1:130 at 50 uA to 1:775 at 10 mA, with 0.85 V more drop than the pass
        device, and I0 is used up between 0.5 mA and 1 mA.
@@ -314,8 +313,8 @@ figures below are from those runs unless the row says otherwise.
      - moderate
      - The reviewer broke the loop at FB. The project's probe sits at the output, as the plan asks, and returns
        the main loop and the Miller loop together, whose crossover is the Miller loop's. The nodal model breaks
-       at the same point and agrees with the loop bench on the extracted core within 0.4 degrees.
-     - loop bench; ``doc/nodal.rst``
+       at the same point and agrees with the loop bench on the extracted core within 0.3 degrees (``doc/model.rst``).
+     - loop bench; ``doc/model.rst``
    * - 7
      - MAM has 80 mV of saturation margin at tt, 27 C, 2.3 V and 50 uA (78 mV on the project's circuit), where
        the clamp starts to act.

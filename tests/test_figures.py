@@ -104,3 +104,16 @@ def test_missing_values_fail(tmp_path, capsys):
     (tmp_path / "spec").mkdir()
     error = failure(capsys, ["--run", str(tmp_path), "--out", str(tmp_path / "out")])
     assert "spec/values.csv" in error
+
+
+def test_table_goes_between_the_markers():
+    text = f"intro\n{plot.BEGIN}\nold table\n{plot.END}\nafter\n"
+    spliced = plot.splice(text, "| new |\n", "datasheet")
+    print(spliced)
+    assert spliced == f"intro\n{plot.BEGIN}\n| new |\n{plot.END}\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{plot.END}\n{plot.BEGIN}\n", f"{plot.BEGIN}\n{plot.BEGIN}\n{plot.END}\n"])
+def test_missing_or_misplaced_markers_fail(text):
+    with pytest.raises(plot.FigureError, match="markers"):
+        plot.splice(text, "| new |\n", "datasheet")

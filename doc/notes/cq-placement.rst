@@ -25,6 +25,7 @@ path, as in the reference paper's Section 2. The cascode was removed. On the
 present circuit the sign-off's loop bench gives 59.4 degrees at typical and
 49.4 degrees at ff_hot for 50 uA. The nodal model, which agrees with the bench
 within 0.2 degrees, gives 49.4 and 38.3 degrees with the Cq branch removed
-(``python3 -m renlo.nodal --no-cq``).
+(``python3 -m renlo.nodal --no-cq``, the nodal command of that tree; the model
+bench now prints the same figure as ``pm_50u_without_cq_deg``).
 R_AZC's body is tied to its source, V1, so that its threshold matches the
 replica MR, whose source sits at V1's light-load level.

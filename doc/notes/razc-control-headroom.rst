@@ -35,4 +35,5 @@ and 50 uA, run once from Python on the earlier 2/1 R_AZC, gave 56.0 degrees at
 30 kohm, 52.3 degrees at 60 kohm and 49.7 degrees at 75 kohm. At ss_cold
 it reads 4.6 Mohm and the margin at 50 uA is 53.0 degrees with and without Cq
 (``python3 -m renlo.nodal --corner ss_cold --no-cq --core
-build/extracted/renlo_core.spice``), so the loop does not rest on R_AZC there.
+build/extracted/renlo_core.spice``, the nodal command of that tree, now the
+model bench's ``pm_50u_without_cq_deg``), so the loop does not rest on R_AZC there.
