@@ -54,7 +54,9 @@ is taken with the same Tian formula. The margins come from python-control (``frd
 input pair's transconductance. The poles are the generalized eigenvalues of the network's G and C matrices,
 and the zeros those of the Rosenbrock pencil. The MQ pole and the AZC zero are the pole and the zero that
 move CQ most, the dominant pole is the slowest of the rest, and the pair is the lowest complex pair that is
-left, or else the two lowest real poles that no zero cancels.
+left, or else the two lowest real poles that no zero cancels. The MQ pole is picked by its share of CQ, not by
+its place in the list, because at 10 mA, with R_AZC at gigaohms, the MQ doublet is the slowest pole of all;
+taking the slowest pole as dominant labelled it 3.2 Hz there until the pick was changed.
 
 Agreement with the transistors
 ------------------------------
