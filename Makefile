@@ -10,10 +10,11 @@ CONFIG ?= signoff/renlo.toml
 BENCH ?= startup
 CORNER ?= tt
 
-CELLS := renlo_ota renlo_gain2 renlo_comp renlo_core renlo_pass renlo_bias renlo_divider
+CELLS := renlo_core renlo_pass renlo_bias renlo_divider
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := renlo_ota renlo_gain2 renlo_comp renlo_core
+CORE_SPICE := spice/renlo_core.spice spice/renlo_ota.spice spice/renlo_gain2.spice spice/renlo_comp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout picture sim signoff test records datasheet crossings clean
@@ -22,13 +23,20 @@ all: netlists layout
 
 netlists: $(NETLISTS)
 
-# Each leaf is netlisted with its .subckt line, so that plain ngspice decks can include it.
+# The bias block and the divider are xschem leaves, netlisted with their .subckt lines
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-build/netlist/renlo_core.spice: xschem/renlo_ota.sch xschem/renlo_gain2.sch xschem/renlo_comp.sch
+# The core and the pass cell are hand-written subcircuits; the core's netlist carries its blocks
+build/netlist/renlo_core.spice: $(CORE_SPICE)
+	@mkdir -p build/netlist
+	cat $(CORE_SPICE) > $@
+
+build/netlist/renlo_pass.spice: spice/renlo_pass.spice
+	@mkdir -p build/netlist
+	cp $< $@
 
 # The core is drawn from its blocks' scripts in one Magic session, so that the generated device cells
 # of the three blocks never share a name.
@@ -73,12 +81,13 @@ records: netlists layout
 # Draw the datasheet's plots and characteristics table from a sign-off run and the model's records
 RUN ?= build/signoff/renlo
 
-datasheet:
-	$(PYTHON) doc/figures/plot.py --run $(RUN) --records $(RECORDS) --out doc/figures --datasheet doc/datasheet.md
+datasheet: records
+	$(PYTHON) doc/figures/plot.py --run $(RUN) --records $(RECORDS) --out doc/figures --datasheet doc/datasheet.md --readme README.md
 
 # Run each block's shortest benches at the corner crossings, outside CI
+# CROSSINGS_FLAGS=--schematic simulates the core from its netlist instead of its extraction
 crossings: netlists layout
-	$(PYTHON) -m renlo.crossings
+	$(PYTHON) -m renlo.crossings $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build

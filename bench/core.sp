@@ -16,7 +16,7 @@ xnb nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * FB is driven directly and VSNS held at the output level, so stage 1 and
 * stage 2 set VG alone. VG drives a copy of the pass device (1000/0.5 in
 * 100 fingers) into a held 1.8 V output.
-xcore vin 0 ref fb vsns vg nb renlo_core
+xcore vin 0 ref fb vsns vg nb bl v1 cq renlo_core
 vfb fb 0 dc 0.6
 vsns vsns 0 dc 1.8
 xpass vout vg vin vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6

@@ -1,5 +1,8 @@
 Renlo line step
 
+* The run starts from the 2.3 V operating point. Every node of the regulator has a DC path, so that
+* point is also the state after a long hold at 2.3 V.
+
 .include "../spice/renlo.spice"
 
 .param iload=1m tedge=5u thold=80u
@@ -40,7 +43,7 @@ end
 
 * Keep only the nodes of linestep.raw
 delete all
-save v(vin) v(vout)
+save v(vin) v(vout) v(xdut.cq) v(xdut.v1)
 
 * Run both supply edges from the 2.3 V operating point
 tran 5n $&tstop 0 20n
@@ -67,13 +70,18 @@ let up_dev = (up_peak + up_dip + abs(up_peak - up_dip))/2
 let down_dev = (down_peak + down_dip + abs(down_peak - down_dip))/2
 let dev = (up_dev + down_dev + abs(up_dev - down_dev))/2
 
+* Take the output's extremes and Cq's largest rise above V1
+let vout_max = vecmax(v(vout))
+let vout_min = vecmin(v(vout))
+let cq_forward_mv = vecmax(v(xdut.cq) - v(xdut.v1))*1e3
+
 * Print figures
 let up_peak_mv = up_peak*1e3
 let up_dip_mv = up_dip*1e3
 let down_peak_mv = down_peak*1e3
 let down_dip_mv = down_dip*1e3
 let dev_mv = dev*1e3
-print up_peak_mv up_dip_mv down_peak_mv down_dip_mv dev_mv
+print up_peak_mv up_dip_mv down_peak_mv down_dip_mv dev_mv vout_max vout_min cq_forward_mv
 .endc
 
 .end

@@ -362,3 +362,151 @@ simulation. The change was not adopted.
 The reviewer found no fault in the margins, the 10 kHz and light-load supply rejection, the load step,
 mismatch or the drawn array, and noted that at 10 kHz and 1 mA the rejection is set by Cm alone, about
 20 log(gm1 / (3 omega Cm)), which is 35.4 dB at gm1 of 50 uS and 33.5 dB at 40 uS.
+
+Review of the robustness repairs
+--------------------------------
+
+A review of the drawn core found that the regulator held its rows only in the conditions those rows
+name: supply edges drove the output above the 1.95 V rating of the domain's 1.8 V devices, the loop
+oscillated with no load, Cq's node had no DC path while R_AZC was open, and R_AZC was open at 2.3 V
+and -40 C. The repairs below were planned first. The changed plan then went to a reviewer who had no
+part in it, who read the specification and the plan only and worked the cases by hand and with short
+operating-point runs of single devices. The first table lists the repairs, the second the reviewer's
+findings. Figures come from run T (``make signoff``, build/signoff/renlo) unless a row names another run.
+
+.. list-table:: Repairs
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply edges of 1.3 V in 1 us or 5 us. Stage 1 moved V1, and with it Cm and Cq, on its 5 uA
+       tail alone, and a weak-inversion stage 2 turns a few millivolts of lag at M7 into the pass
+       device fully on or off.
+     - serious
+     - Cff (eight Cm-sized units from X to VSS) lets M4 supply Cm's charge on a rising edge. A
+       falling-edge assist sinks current from X, V1 and the tail in proportion to M3's shortfall, with
+       a keep-alive current so that it answers at once. R_AZC's gate filter returns to V1. The line
+       step with 5 us edges is met. With 1 us edges the output still leaves the 1.62 V to 1.95 V
+       window, and three recorded attempts (a comparator-driven shunt, a feed-forward to M7's gate, a
+       larger tail) did not close it (``doc/attempts``, ``doc/notes/line-step.rst``).
+     - line_step; line_overshoot and line_undershoot, pending; line_step_fast (stretch);
+       fault cff_to_vin
+   * - R2
+     - R_AZC reads above 10 Mohm from 1 mA, so Cq's charge depended on history and could sit 0.4 V
+       above V1, forward-biasing R_AZC's drain into its well.
+     - serious
+     - R_AZC's replica MR now sits on V1 itself and carries a floor current, so R_AZC never opens past
+       a few Mohm and CQ relaxes to V1 within microseconds. When V1 falls faster than CQ, R_AZC
+       conducts in reverse. The step bench runs two regulators, one from the 50 uA point and one
+       from the 10 mA point, and a new bench starts at 2.3 V from a dead supply before it steps the
+       supply and the load. The row razc_open, which asked for R_AZC above 10 Mohm at 1 mA, now
+       conflicts with the DC path and stands in pending.
+     - cq_forward, cq_forward_step, cq_forward_sequence, step rows, sequence_line, sequence_load;
+       razc_open pending
+   * - R3
+     - At 2.3 V and -40 C, V1 sat below R_AZC's threshold, so R_AZC was open where the light-load
+       margin was lowest.
+     - serious
+     - A native follower between V1 and M7 lifts V1 by one native Vgs. MR on V1 makes R_AZC follow
+       I_R and not the supply, and MCPS returns MR's current to V1.
+     - razc_window at every corner and both supply ends; crossings in ``doc/crossings.rst``
+   * - R4
+     - Below 50 uA stage 2's gain grew as 1/I, and the loop oscillated with no load.
+     - serious
+     - A bleeder on VOUT, fed from the sense branch through a slow gate, keeps about 20 uA in the pass
+       device with no load and fades out as the load rises. It sits on the pin side of the loop probe so
+       that the probe sees its path, and its gate follows the load over tens of microseconds, so it is
+       no second output path at loop frequencies (``doc/notes/bleeder-probe.rst``). Stage 1's tail falls
+       from 5 to 3.5 NB units and MFIX from 15 to about 10 uA.
+     - phase_margin_light (binding), noload_ripple, noload_current
+   * - R5
+     - The mismatch margin was held at ff_hot only.
+     - moderate
+     - The row runs at every corner, with no load and at 50 uA. With the first, fast bleeder it missed
+       with no load at every corner, and neither a larger bleeder, a better-matched bleeder reference nor
+       removing the assist's tail output closed it. The slow bleeder holds it on the extracted core. On
+       the schematic it still missed with no load at ss_cold, and three attempts made there are
+       recorded (``doc/attempts``); the crossings show the same spread (``doc/crossings.rst``).
+     - phase_margin_mismatch; crossings outside CI
+
+.. list-table:: Findings of the review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Cff four times Cm pushes more than Cm's share into V1 and could cost PSRR and the 5 us line
+       step where R_AZC is open.
+     - serious
+     - Not taken as stated. On the transistors Cff raised PSRR at 10 kHz and 1 mA by 5 to 8 dB and
+       met the 5 us line step at every corner, because at light load Cq is attached and at heavy load
+       the assist and the loop absorb the excess. Cff was kept at eight units.
+     - psrr_10k, line_step
+   * - 2
+     - A weak-inversion R_AZC has too little gate range at 2.3 V and -40 C and spreads with
+       temperature.
+     - serious
+     - R_AZC stays a 5/1 device in moderate inversion. The follower gives V1 the headroom, and MR on
+       V1 removes the replica's level error.
+     - razc_window at every corner and supply end
+   * - 3
+     - A weak-inversion R_AZC stops being a resistor in large signal.
+     - serious
+     - Same fix as 2. R_AZC passes V/R in moderate inversion.
+     - step rows from both starts, line_step
+   * - 4
+     - The reverse-conduction clamp may not hold CQ within 300 mV of V1 at 105 C with a nanoamp
+       floor.
+     - serious
+     - The floor is about 100 nA, so R_AZC conducts in reverse well before its drain diode would.
+     - cq_forward at 1 us and 5 us edges, cq_forward_step, cq_forward_sequence
+   * - 5
+     - The assist's output on V1 can drive V1 ahead of VIN and fight the shunt.
+     - serious
+     - The assist's gain was cut from 40 to 5, and its keep-alive matches MBX and MBV so that it adds
+       no offset. The shunt was not adopted.
+     - line_step; the shunt attempts in ``doc/attempts``
+   * - 6
+     - A bleeder or an MFIX that follows the sensed current instantly acts as a second diode load on
+       VG and collapses stage 2's gain.
+     - moderate
+     - Confirmed on the transistors for MFIX, which stays fixed, and for the bleeder, whose first, fast
+       gate cost the no-load margin at the cold crossings. The bleeder sits on the pin side of the probe
+       and its gate is slow (``doc/notes/bleeder-probe.rst``).
+     - phase_margin, phase_margin_light, model_agreement
+   * - 7
+     - Cff's mirror doublet costs margin at 10 mA and raises the start-up peak.
+     - moderate
+     - The margin at 10 mA holds at 60 degrees or more. The start-up peak is within its row without
+       a soft start.
+     - phase_margin at 10 mA, startup_peak
+   * - 8
+     - A skewed comparator's threshold is poorly set and can chatter.
+     - moderate
+     - The shunt was not adopted.
+     - doc/attempts
+   * - 9
+     - The assist's own loop can ring, and it idles at a rail.
+     - moderate
+     - Gain 5 and a keep-alive current, as above (``doc/notes/assist-chatter.rst``).
+     - line_step, noload_ripple
+   * - 10
+     - The new branches may break the quiescent budget.
+     - moderate
+     - The budget holds at every corner and supply end.
+     - quiescent, quiescent_corners, noload_current
+   * - 11
+     - Twenty samples reach only about 1.9 sigma, and only the margin is checked.
+     - minor
+     - The mismatch rows judge mean and 3 sigma, as before. The DC thresholds of the assist and the
+       bleeder are not yet judged with mismatch.
+     - phase_margin_mismatch; the rest not yet covered

@@ -81,13 +81,18 @@ class OffsetTerm:
     sigma_v: float
 
 
-def input_offset(pair, mirror, stage2, gain1):
-    """pair, mirror: two (gm, sigma_vth) each; stage2: (label, sigma_vth); gain1: stage 1's DC gain."""
+def input_offset(pair, mirror, stage2, gain1, currents=None):
+    """pair, mirror: two (gm, sigma_vth) each; stage2: (label, sigma_vth); gain1: stage 1's DC gain;
+    currents: label -> a list of (gm, sigma_vth, gm_in), one for each device whose threshold moves a current
+    at X or V1, referred to the input through the pair half gm_in that balances it."""
     (gm1, sigma1), (gm2, sigma2) = pair
     (gm3, sigma3), (gm4, sigma4) = mirror
     terms = [OffsetTerm("pair threshold", np.hypot(sigma1, sigma2)),
              OffsetTerm("mirror threshold", np.hypot(gm3 / gm1 * sigma3, gm4 / gm2 * sigma4)),
              OffsetTerm("stage 2 threshold", stage2 / gain1)]
+    for label, sources in (currents or {}).items():
+        variance = sum((gm * sigma / gm_in) ** 2 for gm, sigma, gm_in in sources)
+        terms.append(OffsetTerm(label, np.sqrt(variance)))
     return np.sqrt(sum(term.sigma_v ** 2 for term in terms)), terms
 
 

@@ -37,6 +37,9 @@ RECORD_FREQ = np.logspace(1, 8, 141)
 # Stage 1 and the stage 2 input, by the model's device names
 PAIR, MIRROR, STAGE2_INPUT = ("m1", "m2"), ("m3", "m4"), "m7"
 
+# Sinks whose currents MR takes from V1, and the sinks that MCPD and MCPS copy back
+REPLICA_SINKS, RETURN_SINKS = ("mam", "mfl"), ("mam2", "mfl2")
+
 
 class ModelError(Exception):
     pass
@@ -180,9 +183,16 @@ def pole_table(network):
     if len(poles) < 4:
         raise ModelError(f"the opened loop has only {len(poles)} finite poles")
 
-    # Take the pole that moves CQ most as MQ's, and the slowest of the others as dominant
+    def cancelled(pole):
+        return bool(np.any(np.abs(zeros - pole) < DOUBLET * abs(pole)))
+
+    # Take the pole that moves CQ most as MQ's, and the slowest of the others that no zero cancels as dominant.
+    # The assist's BD node, at keep-alive current, is an exact doublet of a few hundred hertz.
     mq = max(range(len(poles)), key=lambda k: pole_shapes[k].get("CQ", 0.0))
-    dominant = min(k for k in range(len(poles)) if k != mq)
+    candidates = [k for k in range(len(poles)) if k != mq and not cancelled(poles[k])]
+    if not candidates:
+        raise ModelError("every pole of the opened loop but MQ's is cancelled by a zero")
+    dominant = candidates[0]
     azc = max(range(len(zeros)), key=lambda k: zero_shapes[k].get("CQ", 0.0)) if len(zeros) else None
 
     # Take the lowest complex pair of the rest, else the two lowest real poles that no zero cancels
@@ -192,7 +202,7 @@ def pole_table(network):
         first = complex_poles[0]
         second = np.conj(first)
     else:
-        uncancelled = [pole for pole in rest if not np.any(np.abs(zeros - pole) < DOUBLET * abs(pole))]
+        uncancelled = [pole for pole in rest if not cancelled(pole)]
         if len(uncancelled) < 2:
             raise ModelError("fewer than two poles of the opened loop are left for the pair")
         first, second = uncancelled[:2]
@@ -233,9 +243,21 @@ def offset_budget(op, coefficients, schematic):
 
     d = op.devices
     gain1 = d["m2"].gm / (d["m2"].gds + d["m4"].gds)
+    gm_x, gm_v1 = d["m1"].gm, d["m2"].gm
+
+    # Balance MR's current against MCPS's copy, each sink's error carried to V1 by its own path
+    copy = d["mcps"].gm / d["mcpd"].gm
+    replica = [(d[name].gm, sigma(name), gm_v1) for name in REPLICA_SINKS]
+    replica += [(d[name].gm * copy, sigma(name), gm_v1) for name in RETURN_SINKS]
+    replica += [(d["mcps"].gm, sigma(name), gm_v1) for name in ("mcpd", "mcps")]
+
+    # Balance the assist's keep-alive sinks, MBX on X against MBV on V1
+    assist = [(d["mbx"].gm, sigma("mbx"), gm_x), (d["mbv"].gm, sigma("mbv"), gm_v1)]
+
     total, terms = budget.input_offset(pair=[(d[name].gm, sigma(name)) for name in PAIR],
                                        mirror=[(d[name].gm, sigma(name)) for name in MIRROR],
-                                       stage2=sigma(STAGE2_INPUT), gain1=gain1)
+                                       stage2=sigma(STAGE2_INPUT), gain1=gain1,
+                                       currents={"replica current": replica, "assist current": assist})
     return total, terms
 
 

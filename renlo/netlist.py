@@ -48,11 +48,11 @@ class Device:
         return self.value("w") * self.value("mult", 1.0) * self.value("m", 1.0)
 
 
-# Join continuation lines, drop comments, keep case of names
+# Join continuation lines, drop comments and inline $ comments, keep case of names
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.rstrip()
+        line = raw.split(" $ ")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):

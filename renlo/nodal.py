@@ -15,13 +15,24 @@ ROOT = Path(__file__).absolute().parents[1]
 # Same points as the loop bench's "ac dec 20 10 1g"
 FREQ = np.logspace(1, 9, 161)
 
-# Devices read from the operating point, by the cell that holds them and their schematic path in it
+# Devices read from the operating point, by the cell that holds them and their schematic path in it.
+# MZP shares every net with MZ, so the lookup folds both into mz.
 DEVICES = {
     "m1": ("renlo_core", "xota.xm1"),
     "m2": ("renlo_core", "xota.xm2"),
     "mt": ("renlo_core", "xota.xmt"),
     "m3": ("renlo_core", "xota.xm3"),
     "m4": ("renlo_core", "xota.xm4"),
+    "msb": ("renlo_core", "xota.xmsb"),
+    "mz": ("renlo_core", "xota.xmz"),
+    "mzd": ("renlo_core", "xota.xmzd"),
+    "mzm": ("renlo_core", "xota.xmzm"),
+    "mbd": ("renlo_core", "xota.xmbd"),
+    "mbt": ("renlo_core", "xota.xmbt"),
+    "mbx": ("renlo_core", "xota.xmbx"),
+    "mbv": ("renlo_core", "xota.xmbv"),
+    "mnf": ("renlo_core", "xgain2.xmnf"),
+    "mnfs": ("renlo_core", "xgain2.xmnfs"),
     "m7": ("renlo_core", "xgain2.xm7"),
     "m8": ("renlo_core", "xgain2.xm8"),
     "m9": ("renlo_core", "xgain2.xm9"),
@@ -29,10 +40,27 @@ DEVICES = {
     "mfix": ("renlo_core", "xgain2.xmfix"),
     "mpb": ("renlo_core", "xgain2.xmpb"),
     "mnb": ("renlo_core", "xgain2.xmnb"),
-    "mi0": ("renlo_core", "xcomp.xmi0"),
+    "mgp5": ("renlo_core", "xgain2.xmgp5"),
+    "mgu": ("renlo_core", "xgain2.xmgu"),
+    "mgv": ("renlo_core", "xgain2.xmgv"),
     "mrazc": ("renlo_core", "xcomp.xmrazc"),
     "msen": ("renlo_core", "xcomp.xmsen"),
+    "msd": ("renlo_core", "xcomp.xmsd"),
+    "msm": ("renlo_core", "xcomp.xmsm"),
+    "mi0": ("renlo_core", "xcomp.xmi0"),
+    "mad": ("renlo_core", "xcomp.xmad"),
+    "mam": ("renlo_core", "xcomp.xmam"),
+    "mfl": ("renlo_core", "xcomp.xmfl"),
+    "mr": ("renlo_core", "xcomp.xmr"),
+    "mam2": ("renlo_core", "xcomp.xmam2"),
+    "mfl2": ("renlo_core", "xcomp.xmfl2"),
+    "mcpd": ("renlo_core", "xcomp.xmcpd"),
+    "mcps": ("renlo_core", "xcomp.xmcps"),
+    "mib": ("renlo_core", "xcomp.xmib"),
+    "msb2": ("renlo_core", "xcomp.xmsb2"),
+    "mbld": ("renlo_core", "xcomp.xmbld"),
     "mp": ("renlo_pass", "xmp"),
+    "mblm": ("renlo_pass", "xmblm"),
 }
 INSTANCE = {"renlo_core": "xcore", "renlo_pass": "xpass"}
 SCHEMATIC = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in INSTANCE]
@@ -41,19 +69,24 @@ PARAMETERS = ("gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs",
               "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb")
 
 # Nets of renlo_core that the MIM capacitors join, as a flattened netlist names them, and the model's name
-# for each group. The R_AZC gate filter and the guard's capacitor are left out, since the model holds GF
-# and D at AC ground.
-MIM_GROUPS = {frozenset(("vsns", "v1")): "cm", frozenset(("xcomp_cq", "vss")): "cq",
-              frozenset(("xcomp_gf", "vss")): None, frozenset(("vin", "xgain2_d")): None,
-              frozenset(("xgain2_db", "vss")): None, frozenset(("vss",)): None}
+# for each group. The guard's capacitors are left out, since the model holds D and DB at AC ground.
+MIM_GROUPS = {frozenset(("vsns", "v1")): "cm", frozenset(("cq", "vss")): "cq",
+              frozenset(("xota_x", "vss")): "cff", frozenset(("xcomp_gf", "v1")): "cf",
+              frozenset(("vin", "xgain2_d")): None, frozenset(("xgain2_db", "vss")): None,
+              frozenset(("vss",)): None}
+
+# Poly resistors of renlo_core by the nets they join, and the model's label for each
+CORE_RESISTORS = {frozenset(("xcomp_gf", "xcomp_gr")): "RF"}
 
 # Nets of renlo_core that are model nodes, for the wiring capacitance of an extracted core. Other nets of the
 # core are AC ground in the model.
-CORE_NODES = {"vin": "VIN", "fb": "FB", "vsns": "LOAD", "vg": "VG", "v1": "V1", "pb": "PB",
-              "xcomp_cq": "CQ", "xota_x": "X", "xgain2_n8": "N8"}
+CORE_NODES = {"vin": "VIN", "fb": "FB", "vsns": "LOAD", "vg": "VG", "v1": "V1", "pb": "PB", "cq": "CQ",
+              "bl": "BL", "xota_x": "X", "xota_z": "Z", "xota_bd": "BD", "xgain2_v1b": "V1B",
+              "xgain2_n8": "N8", "xcomp_gf": "GF", "xcomp_gr": "GR", "xcomp_cp": "CP", "xcomp_a": "A",
+              "xcomp_sen": "SEN"}
 
 # Nets of the top level and of renlo_divider that are model nodes. Other top-level nets are AC ground.
-TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG"}
+TOP_NODES = {"VOUT": "PIN", "VSNS": "LOAD", "FB": "FB", "VG": "VG", "BL": "BL", "V1": "V1", "CQ": "CQ"}
 DIVIDER_PORTS = ["VSNS", "FB", "VSS"]
 
 
@@ -320,6 +353,8 @@ class OperatingPoint:
     core_wiring: list
     cm: float
     cq: float
+    cff: float
+    cf: float
     load_capacitance: float
     wires: dict
     resistors: list
@@ -336,12 +371,12 @@ def require(values, key, what):
 def operating_point(values, top):
     devices = {name: Mos.from_op(name, values) for name in DEVICES}
 
-    groups = {"cm": 0.0, "cq": 0.0}
+    groups = {"cm": 0.0, "cq": 0.0, "cff": 0.0, "cf": 0.0}
     for name, group in top.mims:
         groups[group] += require(values, ("mim", name), f"capacitance of {name}")
     for group, total in groups.items():
         if total <= 0:
-            raise NodalError(f"no {group} capacitor was found in renlo_comp")
+            raise NodalError(f"no {group} capacitor was found in renlo_core")
 
     wires = {}
     for name, node in top.wires:
@@ -357,6 +392,7 @@ def operating_point(values, top):
         resistors.append(Resistor(unit.path, unit.ends, unit.label, resistance, ends, head))
 
     return OperatingPoint(devices=devices, core_wiring=top.core_wiring, cm=groups["cm"], cq=groups["cq"],
+                          cff=groups["cff"], cf=groups["cf"],
                           load_capacitance=require(values, ("load", "c"), "load capacitance"),
                           wires=wires, resistors=resistors,
                           supply_resistance=require(values, ("supply", "r"), "supply resistance"),
@@ -368,10 +404,10 @@ def operating_point(values, top):
 def build_network(op):
     d = op.devices
     network = Network()
-    m1, m2, mt = d["m1"], d["m2"], d["mt"]
+    m1, m2, mt, mbt = d["m1"], d["m2"], d["mt"], d["mbt"]
 
     # Split the pair's current with the tail moving as a source follower of FB
-    follower = m1.gm + m1.gmbs + m2.gm + m2.gmbs + mt.gds
+    follower = m1.gm + m1.gmbs + m2.gm + m2.gmbs + mt.gds + mbt.gds
     tail_gain = m1.gm / follower
     network.transconductance("X", None, "FB", None, m1.gm * (1 - (m1.gm + m1.gmbs) / follower), "M1 pair half",
                              group="pair")
@@ -383,6 +419,11 @@ def build_network(op):
     network.capacitance("X", None, m1.branch("db"), "M1 Cdb")
     network.conductance("X", None, m1.gds, "M1 gds")
 
+    # Share the assist's tail sink MBT between the pair halves the same way
+    network.transconductance("X", None, "BD", None, (m1.gm + m1.gmbs) * mbt.gm / follower, "MBT through M1")
+    network.transconductance("V1", None, "BD", None, (m2.gm + m2.gmbs) * mbt.gm / follower, "MBT through M2")
+    network.capacitance("BD", None, sum(mbt.branch(pair) for pair in ("gs", "gb", "gd")), "MBT gate")
+
     # Mirror M3 to M4, sources on VIN
     m3, m4 = d["m3"], d["m4"]
     network.conductance("X", "VIN", m3.gm + m3.gds, "M3 diode")
@@ -391,6 +432,7 @@ def build_network(op):
     network.capacitance("X", "VIN", gates, "mirror gates")
     network.capacitance("X", "VIN", m3.branch("db"), "M3 Cdb")
     network.capacitance("X", "V1", m4.branch("gd"), "M4 Cgd")
+    network.capacitance("X", None, op.cff, "Cff")
 
     # Add stage 1's output conductance, M2's and M4's
     network.conductance("V1", None, m2.gds, "M2 gds")
@@ -398,8 +440,19 @@ def build_network(op):
     network.capacitance("V1", None, m2.branch("db") + m2.branch("gd"), "M2 drain")
     network.capacitance("V1", "VIN", m4.branch("db"), "M4 Cdb")
 
-    # Stamp stage 2, M7 into the M8 diode and M9 into VG
-    d["m7"].stamp(network, "N8", "V1", "VIN", "VIN")
+    # Stamp the falling-edge assist, MSB's copy of X into Z and the BD sinks on X and V1
+    d["msb"].stamp(network, "Z", "X", "VIN", "VIN")
+    d["mz"].stamp(network, "Z", None, None, None)
+    d["mzd"].stamp(network, "Z", "Z", "VIN", "VIN")
+    d["mzm"].stamp(network, "BD", "Z", "VIN", "VIN")
+    d["mbd"].stamp(network, "BD", "BD", None, None)
+    d["mbx"].stamp(network, "X", "BD", None, None)
+    d["mbv"].stamp(network, "V1", "BD", None, None)
+
+    # Stamp the native follower from V1 to V1B, then stage 2, M7 into the M8 diode and M9 into VG
+    d["mnf"].stamp(network, "VIN", "V1", "V1B", None)
+    d["mnfs"].stamp(network, "V1B", None, None, None)
+    d["m7"].stamp(network, "N8", "V1B", "VIN", "VIN")
     d["m8"].stamp(network, "N8", "N8", None, None)
     d["m9"].stamp(network, "VG", "N8", None, None)
 
@@ -410,18 +463,46 @@ def build_network(op):
     d["mfix"].stamp(network, "VG", "PB", "VIN", "VIN")
     d["mpb"].stamp(network, "PB", "PB", "VIN", "VIN")
     d["mnb"].stamp(network, "PB", None, None, None)
-    d["mi0"].stamp(network, None, "PB", "VIN", "VIN")
+
+    # Add the guard's switches on V1 and VG, off in regulation, and its PB load
+    d["mgu"].stamp(network, "V1", None, "VIN", "VIN")
+    d["mgv"].stamp(network, "VG", None, "VIN", "VIN")
+    d["mgp5"].stamp(network, None, "PB", "VIN", "VIN")
 
     # Stamp the pass device and the load-current sense copy on VG
     d["mp"].stamp(network, "PIN", "VG", "VIN", "VIN")
-    d["msen"].stamp(network, None, "VG", "VIN", "VIN")
+    d["msen"].stamp(network, "SEN", "VG", "VIN", "VIN")
+    d["msd"].stamp(network, "SEN", "SEN", None, None)
+
+    # Set I_R on A, the fixed MI0 less MSM's sensed copy
+    d["mi0"].stamp(network, "A", "PB", "VIN", "VIN")
+    d["mad"].stamp(network, "A", "A", None, None)
+    d["msm"].stamp(network, "A", "SEN", None, None)
 
     # Add Cm from VSNS to V1, and R_AZC with Cq to VSS
     network.capacitance("LOAD", "V1", op.cm, "Cm")
-    d["mrazc"].stamp(network, "CQ", None, "V1", "V1", group="cq")
+    d["mrazc"].stamp(network, "CQ", "GF", "V1", "V1", group="cq")
     network.capacitance("CQ", None, op.cq, "Cq", group="cq")
 
-    # Add the link, the divider units with their poly capacitance, the wire loads and the load capacitor
+    # Add the replica MR on V1, fed by MAM and MFL, and CF from GF back to V1. RF is one of op.resistors.
+    d["mr"].stamp(network, "GR", "GR", "V1", "V1")
+    d["mam"].stamp(network, "GR", "A", None, None)
+    d["mfl"].stamp(network, "GR", None, None, None)
+    network.capacitance("GF", "V1", op.cf, "CF")
+
+    # Return MR's current to V1 through MCPD and MCPS
+    d["mam2"].stamp(network, "CP", "A", None, None)
+    d["mfl2"].stamp(network, "CP", None, None, None)
+    d["mcpd"].stamp(network, "CP", "CP", "VIN", "VIN")
+    d["mcps"].stamp(network, "V1", "CP", "VIN", "VIN")
+
+    # Drive the bleeder on the pin side of the probe, from SEN through BL
+    d["mib"].stamp(network, "BL", "PB", "VIN", "VIN")
+    d["msb2"].stamp(network, "BL", "SEN", None, None)
+    d["mbld"].stamp(network, "BL", "BL", None, None)
+    d["mblm"].stamp(network, "PIN", "BL", None, None)
+
+    # Add the poly resistors with their capacitance, the wire loads and the load capacitor
     for unit in op.resistors:
         (r0, r1, body), (c0, c1) = unit.ends, unit.end_capacitance
         network.conductance(r0, r1, 1 / unit.resistance, unit.label)
@@ -489,6 +570,42 @@ def mim_units(simulated):
     return units
 
 
+# Find the core's poly resistors in the simulated core by the nets that each joins
+# An extraction splits RF into the segments of its snake, joined by unnamed nets, so every segment
+# becomes a unit and the nets between them become nodes of the network.
+def core_resistors(simulated):
+    segments = []
+    for device in flatten(simulated, "renlo_core"):
+        if not device.model.startswith("res_"):
+            continue
+        nets = [net.lower() for net in device.nets[:3]]
+        if nets[2] != "vss":
+            raise NodalError(f"renlo_core: resistor {device.path} has its body on {nets[2]}, not on vss")
+        segments.append((device.path, nets[0], nets[1], device.model == "res_high_po_0p35"))
+
+    units = []
+    for ends, label in CORE_RESISTORS.items():
+        count = {}
+        for _, first, second, _ in segments:
+            for net in (first, second):
+                count[net] = count.get(net, 0) + 1
+        inner = [net for net in count if net not in ends]
+        if any(count.get(end) != 1 for end in ends) or any(count[net] != 2 for net in inner) \
+                or any(net in CORE_NODES for net in inner):
+            raise NodalError(f"renlo_core: the poly resistors do not form one chain from "
+                             f"{' to '.join(sorted(ends))}: {', '.join(f'{p} ({a}, {b})' for p, a, b, _ in segments)}")
+
+        def node(net):
+            return CORE_NODES[net] if net in CORE_NODES else f"{label}_{net}"
+        for path, first, second, segment in segments:
+            # The kit's fixed-width cell wraps a res_high_po instance, x0
+            inner = f"xcore.{path}.x0" if segment else f"xcore.{path}"
+            units.append(Resistor(inner, (node(first), node(second), None), label))
+    if not units:
+        raise NodalError("renlo_core: no RF resistor")
+    return units
+
+
 # Find each device's fingers in the simulated netlists, by model and terminal nets
 def device_fingers(simulated):
     schematic = read(SCHEMATIC)
@@ -505,7 +622,7 @@ def device_fingers(simulated):
     return fingers
 
 
-# Read the wire loads, the link and the divider's poly units from the top level
+# Read the wire loads, the link and the divider's poly units from the top level, and RF from the core
 def top_level(netlists):
     path = ROOT / "spice" / "renlo.spice"
     wires, resistors = [], []
@@ -529,6 +646,7 @@ def top_level(netlists):
     if not any(unit.label.startswith("divider") for unit in resistors):
         raise NodalError(f"{path}: no renlo_divider instance")
     simulated = read(netlists)
+    resistors += core_resistors(simulated)
     core_wiring = [(CORE_NODES.get(a.lower()), CORE_NODES.get(b.lower()), value)
                    for a, b, value in wiring(simulated, "renlo_core")]
     return TopLevel(mims=mim_units(simulated), wires=wires, resistors=resistors, fingers=device_fingers(simulated),

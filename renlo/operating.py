@@ -23,7 +23,15 @@ BLOCKS = {"bias": "renlo_bias:", "stage1": "renlo_core:xota.", "stage2": "renlo_
           "comp": "renlo_core:xcomp."}
 
 # Devices not meant to be in saturation, by cell and schematic path
+ASSIST = "falling-edge assist, at keep-alive current in regulation"
 EXCEPTIONS = {
+    "renlo_core:xota.xmsb": "assist's copy of M3, above MZ's reference in regulation, holds Z near VIN in triode",
+    "renlo_core:xota.xmzd": "falling-edge assist, off in regulation with Z near VIN",
+    "renlo_core:xota.xmzm": "falling-edge assist, off in regulation with Z near VIN",
+    "renlo_core:xota.xmbd": ASSIST,
+    "renlo_core:xota.xmbt": ASSIST,
+    "renlo_core:xota.xmbx": ASSIST,
+    "renlo_core:xota.xmbv": ASSIST,
     "renlo_core:xgain2.xmgp1": "power-on guard pull-up, a chain at near zero Vds once NB is up",
     "renlo_core:xgain2.xmgp2": "power-on guard pull-up",
     "renlo_core:xgain2.xmgp3": "power-on guard pull-up",
@@ -53,7 +61,9 @@ EXCEPTIONS = {
 
 # Devices that leave saturation on purpose at one load
 COMPARATOR = "sensed copy above I0, so MSM leaves saturation and MAD turns off, which opens R_AZC"
-LOAD_EXCEPTIONS = {("renlo_core:xcomp.xmsm", "1m"): COMPARATOR, ("renlo_core:xcomp.xmsm", "10m"): COMPARATOR}
+BLEEDER = "sensed copy above MIB's half unit from about 40 uA, so MSB2 leaves saturation and the bleeder is off"
+LOAD_EXCEPTIONS = {("renlo_core:xcomp.xmsm", "1m"): COMPARATOR, ("renlo_core:xcomp.xmsm", "10m"): COMPARATOR,
+                   **{("renlo_core:xcomp.xmsb2", load): BLEEDER for load in LOADS}}
 
 # A device carrying less than this is off, and has no saturation margin to keep
 OFF_CURRENT = 1e-9

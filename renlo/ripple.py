@@ -83,6 +83,8 @@ def device(label):
         return "wiring"
     if words[0] == "divider":
         return "divider"
+    if words[-1] == "poly":
+        return " ".join(words[:-1])
     return words[0].upper() if words[0][0] in "mM" else label
 
 

@@ -1,10 +1,10 @@
 * Renlo top level
-* hand-written; the blocks come from the xschem netlists in build/netlist
+* hand-written; its blocks are netlisted into build/netlist
 
 .subckt renlo VIN VSS VREF VOUT VSNS
 xbias VIN VSS NB PC renlo_bias
-xcore VIN VSS VREF FB VSNS VG NB renlo_core
-xpass VIN VG VOUT renlo_pass
+xcore VIN VSS VREF FB VSNS VG NB BL V1 CQ renlo_core
+xpass VIN VSS VG VOUT BL renlo_pass
 xdiv VSNS FB VSS renlo_divider
 
 * open-sense guard: holds VOUT near 1.85 V if VSNS is left open

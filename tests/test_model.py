@@ -90,6 +90,32 @@ def test_miller_zero_lies_in_the_right_half_plane():
     assert zeros[0].real == pytest.approx(gm2 / cc, rel=1e-6)
 
 
+def test_dominant_pole_skips_a_doublet():
+    # Stage 1 with a Cq branch and a second stage node N, and a slow node BD that feeds A but is driven by
+    # nothing, as the assist's keep-alive node is: its pole is also a zero of the opened loop
+    network = Network()
+    network.transconductance(None, "A", "LOAD", None, 1e-5, "stage 1", group="pair")
+    network.conductance("A", None, 1e-7, "stage 1 load")
+    network.capacitance("A", None, 1e-12, "stage 1 capacitance")
+    network.conductance("A", "CQ", 1e-5, "R_AZC")
+    network.capacitance("CQ", None, 5e-12, "Cq")
+    network.transconductance("N", None, "A", None, 1e-4, "stage 2")
+    network.conductance("N", None, 1e-4, "stage 2 load")
+    network.capacitance("N", None, 1e-13, "stage 2 capacitance")
+    network.transconductance("PIN", None, "N", None, 1e-3, "pass device")
+    network.conductance("LOAD", None, 1e-3, "load")
+    network.capacitance("LOAD", None, 300e-12, "load capacitance")
+    network.conductance("PIN", "LOAD", 1.0, "probe link")
+    network.conductance("BD", None, 1e-10, "BD diode")
+    network.capacitance("BD", None, 1e-13, "BD capacitance")
+    network.transconductance("A", None, "BD", None, 1e-12, "BD sink")
+    poles, _ = network.joined("LOAD", "PIN").poles("pair")
+    table = model.pole_table(network)
+    print(f"poles {np.round(np.abs(poles) / (2 * np.pi), 1)} Hz, dominant {table.dominant_hz:.4g} Hz")
+    assert np.min(np.abs(poles)) / (2 * np.pi) == pytest.approx(1e-10 / 1e-13 / (2 * np.pi), rel=1e-3)
+    assert table.dominant_hz > 1e3
+
+
 def test_opening_an_unknown_group_fails():
     with pytest.raises(nodal.NodalError, match="no transconductance"):
         two_stage(1e-5, 1e-3, 1e-7, 1e-12, 1e-3, 300e-12).poles("nothing")
@@ -169,6 +195,22 @@ def test_offset_terms_add_in_power(order):
     print(f"offset sigma {total * 1e3:.4f} mV")
     assert total == pytest.approx(expected)
     assert [term.label for term in terms] == ["pair threshold", "mirror threshold", "stage 2 threshold"]
+
+
+def test_current_terms_follow_the_threshold_terms():
+    pair = [(100e-6, 1e-3), (100e-6, 1e-3)]
+    mirror = [(30e-6, 3e-3), (30e-6, 3e-3)]
+    replica = [(2e-6, 4e-3, 100e-6), (2e-6, 3e-3, 100e-6)]
+    assist = [(1e-10, 5e-3, 100e-6), (1e-10, 5e-3, 100e-6)]
+    total, terms = budget.input_offset(pair=pair, mirror=mirror, stage2=5e-3, gain1=100,
+                                       currents={"replica current": replica, "assist current": assist})
+    print([(term.label, term.sigma_v) for term in terms])
+    assert [term.label for term in terms] == ["pair threshold", "mirror threshold", "stage 2 threshold",
+                                              "replica current", "assist current"]
+    assert terms[3].sigma_v == pytest.approx(2e-6 * 5e-3 / 100e-6)
+    assert terms[4].sigma_v < 1e-8
+    base, _ = budget.input_offset(pair=pair, mirror=mirror, stage2=5e-3, gain1=100)
+    assert total == pytest.approx(np.sqrt(base ** 2 + terms[3].sigma_v ** 2 + terms[4].sigma_v ** 2))
 
 
 def write_kit(folder, slope="6.000e-03"):

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 from renlo import nodal  # noqa: E402
 from renlo.margins import curve_margins  # noqa: E402
 from renlo.nodal import FREQ, Network, NodalError  # noqa: E402
+from renlo.netlist import flatten, lookup, read  # noqa: E402
 
 S = 2j * np.pi * FREQ
 
@@ -110,10 +111,13 @@ def fake_top_level():
     divider = [nodal.Resistor(f"xdiv.xr{k}", ends, f"divider XR{k}") for k, ends in
                enumerate(((None, "divider TAP1", None), ("divider TAP1", "FB", None), ("FB", "LOAD", None)), start=1)]
     link = nodal.Resistor("xlink", ("PIN", "LOAD", None), "xlink")
+    filter_resistor = nodal.Resistor("xcore.xcomp.xrf", ("GF", "GR", None), "RF")
     fingers = {name: ("pfet_g5v0d10v5", [f"xcore.x{name}"]) for name in nodal.DEVICES}
     fingers["mp"] = ("pfet_g5v0d10v5", ["xpass.x1", "xpass.x2"])
-    return nodal.TopLevel(mims=[("xcm1", "cm"), ("xcm2", "cm"), ("xcq1", "cq")],
-                          wires=[("cwvg", "VG"), ("cwsns", "LOAD")], resistors=divider + [link], fingers=fingers)
+    mims = [("xcm1", "cm"), ("xcm2", "cm"), ("xcq1", "cq"), ("xota.xcff1", "cff"), ("xota.xcff2", "cff"),
+            ("xcomp.xcf", "cf")]
+    return nodal.TopLevel(mims=mims, wires=[("cwvg", "VG"), ("cwsns", "LOAD")],
+                          resistors=divider + [link, filter_resistor], fingers=fingers)
 
 
 def fake_values(top):
@@ -148,14 +152,44 @@ def test_complete_operating_point_builds_a_network():
     network = nodal.build_network(op)
     print(f"network of {len(network.elements)} elements on {', '.join(network.nodes())}")
     assert op.cm == pytest.approx(2.5e-12) and op.cq == pytest.approx(1.25e-12)
+    assert op.cff == pytest.approx(2.5e-12) and op.cf == pytest.approx(1.25e-12)
     assert {"FB", "X", "V1", "CQ", "N8", "VG", "PB", "PIN", "LOAD", "VIN"} <= set(network.nodes())
+    assert {"Z", "BD", "V1B", "GF", "GR", "CP", "A", "SEN", "BL"} <= set(network.nodes())
     assert np.all(np.isfinite(network.return_ratio(FREQ, "PIN", "LOAD")))
 
     # Removing the Cq branch removes its node
     assert "CQ" not in network.without("cq").nodes()
 
 
-@pytest.mark.parametrize("key", [("mp", "gm"), ("m9", "cdg"), ("mrazc", "gds"), ("xcm2", None),
+# Nodes of each device's gm, by its label: out of, into, and the controlling pair
+@pytest.mark.parametrize("label, nodes", [
+    ("mnf gm", ("VIN", "V1B", "V1", "V1B")),
+    ("m7 gm", ("N8", "VIN", "V1B", "VIN")),
+    ("mrazc gm", ("CQ", "V1", "GF", "V1")),
+    ("mr gm", ("GR", "V1", "GR", "V1")),
+    ("mcps gm", ("V1", "VIN", "CP", "VIN")),
+    ("msb2 gm", ("BL", None, "SEN", None)),
+    ("mblm gm", ("PIN", None, "BL", None)),
+    ("mbv gm", ("V1", None, "BD", None)),
+])
+def test_devices_sit_on_their_nodes(label, nodes):
+    network = nodal.build_network(nodal.operating_point(fake_values(fake_top_level()), fake_top_level()))
+    found = [element.nodes for element in network.elements if element.label == label]
+    print(f"{label}: {found}")
+    assert found == [nodes]
+
+
+def test_filter_capacitor_returns_to_v1():
+    network = nodal.build_network(nodal.operating_point(fake_values(fake_top_level()), fake_top_level()))
+    capacitors = {element.label: element for element in network.elements if element.kind == "c"}
+    assert capacitors["CF"].nodes == ("GF", "V1")
+    assert capacitors["Cff"].nodes == ("X", None)
+    assert [element.nodes for element in network.elements if element.label == "RF"] == [("GF", "GR")]
+
+
+@pytest.mark.parametrize("key", [("mp", "gm"), ("m9", "cdg"), ("mrazc", "gds"), ("mnf", "gm"), ("mblm", "cgd"),
+                                 ("xcm2", None), ("xota.xcff1", None), ("xcomp.xcf", None),
+                                 ("xcore.xcomp.xrf", "rbody"),
                                  ("xdiv.xr2", "xc1"), ("xlink", "rbody"), ("supply", "r"), ("load", "c")])
 def test_missing_value_is_an_error(key):
     top = fake_top_level()
@@ -186,3 +220,64 @@ def test_fingers_are_summed():
     values, missing = nodal.parse_prints(text, listed)
     assert values == {("mp", "gm"): pytest.approx(4.0e-03)}
     assert missing == []
+
+
+# The hand-written core against the model's lists
+
+SPICE = [ROOT / "spice" / f"{cell}.spice" for cell in ("renlo_core", "renlo_ota", "renlo_gain2", "renlo_comp",
+                                                        "renlo_pass")]
+
+
+def test_core_capacitors_and_resistors_are_known():
+    cells = read(SPICE)
+    units = nodal.mim_units(cells)
+    counts = {group: sum(1 for _, found in units if found == group) for group in ("cm", "cq", "cff", "cf")}
+    resistors = nodal.core_resistors(cells)
+    print(f"MIM units by group {counts}, resistors {[(unit.path, unit.ends) for unit in resistors]}")
+    assert counts == {"cm": 4, "cq": 4, "cff": 8, "cf": 1}
+    assert [(unit.label, unit.ends) for unit in resistors] == [("RF", ("GF", "GR", None))]
+
+
+@pytest.mark.parametrize("cell", ["renlo_core", "renlo_pass"])
+def test_every_model_device_is_in_the_core(cell):
+    devices = flatten(read(SPICE), cell)
+    matches = {match.name: match for match in lookup(devices, devices)}
+    wanted = {name: path for name, (owner, path) in nodal.DEVICES.items() if owner == cell}
+    print(f"{cell}: {len(wanted)} model devices of {len(matches)}")
+    assert set(wanted.values()) <= set(matches)
+
+    # The model's nets are the schematic's
+    for net in {net.lower() for device in devices for net in device.nets} & set(nodal.CORE_NODES):
+        assert nodal.CORE_NODES[net]
+
+
+def test_parallel_sinks_fold_into_one_device():
+    devices = flatten(read(SPICE), "renlo_core")
+    matches = {match.name: match for match in lookup(devices, devices)}
+    assert sorted(matches["xota.xmz"].paths) == ["xota.xmz", "xota.xmzp"]
+    assert "mzp" not in nodal.DEVICES
+
+
+def test_unknown_core_capacitor_is_an_error(tmp_path):
+    text = (ROOT / "spice" / "renlo_comp.spice").read_text().replace("XCF GF V1", "XCF GF VSS")
+    (tmp_path / "renlo_comp.spice").write_text(text)
+    paths = [tmp_path / "renlo_comp.spice" if path.name == "renlo_comp.spice" else path for path in SPICE]
+    with pytest.raises(NodalError, match="xcomp.xcf"):
+        nodal.mim_units(read(paths))
+
+
+# An extraction splits RF into a chain of segments, each a unit with the kit cell's inner x0
+def test_extracted_rf_chain_becomes_segments():
+    resistors = nodal.core_resistors(read([ROOT / "tests" / "cases" / "rf_segments.spice"]))
+    assert [unit.path for unit in resistors] == ["xcore.x1.x0", "xcore.x2.x0", "xcore.x3.x0"]
+    assert [unit.ends for unit in resistors] == [("GR", "RF_net_a", None), ("RF_net_b", "RF_net_a", None),
+                                                 ("RF_net_b", "GF", None)]
+
+
+# A chain with a branch is not RF
+def test_branched_rf_is_an_error(tmp_path):
+    text = (ROOT / "tests" / "cases" / "rf_segments.spice").read_text()
+    text = text.replace(".ends", "X4 net_a net_c VSS sky130_fd_pr__res_high_po_0p35 l=100\n.ends")
+    (tmp_path / "rf.spice").write_text(text)
+    with pytest.raises(NodalError, match="one chain"):
+        nodal.core_resistors(read([tmp_path / "rf.spice"]))

@@ -92,6 +92,14 @@ def test_grouped_by_device():
     assert np.allclose(sum(groups.values()), paths.total, rtol=1e-9)
 
 
+@pytest.mark.parametrize("label, name", [("RF", "RF"), ("RF poly", "RF"), ("divider XR3 poly", "divider"),
+                                         ("MBT through M1", "MBT"), ("MNF dQg/dVs", "MNF"), ("mirror gates", "M3/M4"),
+                                         ("Cff", "Cff"), ("core wiring V1 to VG", "wiring")])
+def test_labels_group_by_device(label, name):
+    print(f"{label!r} groups as {ripple.device(label)!r}")
+    assert ripple.device(label) == name
+
+
 def test_missing_node_fails():
     network = one_stage()
     with pytest.raises(NodalError, match="OUT"):

@@ -6,8 +6,8 @@ Symptom
 Cq and R_AZC were first placed at the source of a PMOS cascode under the
 stage-2 input device, the node that the plan's review proposed because it
 carries the Miller signal. In the scratch Tian deck at typical and 50 uA the
-margin was 36.3 degrees with Cq and 44.1 degrees with Cq disconnected. The
-technique cost 8 degrees.
+margin was lower with Cq connected than with Cq disconnected, so the
+technique cost margin instead of adding it.
 
 Cause
 -----
@@ -21,11 +21,14 @@ Fix
 Cq and R_AZC now run in series from V1, the node where Cm lands, to VSS. Seen
 from the output, Cm, R_AZC and Cq form a path to ground with a zero at
 1/(R_AZC Cq) below a pole at 1/(R_AZC Cm Cq/(Cm + Cq)), a lead on the Miller
-path, as in the reference paper's Section 2. The cascode was removed. On the
-present circuit the sign-off's loop bench gives 59.4 degrees at typical and
-49.4 degrees at ff_hot for 50 uA. The nodal model, which agrees with the bench
-within 0.2 degrees, gives 49.4 and 38.3 degrees with the Cq branch removed
-(``python3 -m renlo.nodal --no-cq``, the nodal command of that tree; the model
-bench now prints the same figure as ``pm_50u_without_cq_deg``).
+path, as in the reference paper's Section 2. The cascode was removed.
+
+The model bench prints the margin at 50 uA with the Cq branch (``pm_50u_deg``)
+and without it (``pm_50u_without_cq_deg``). With
+``signoff sim signoff/renlo.toml model --corner tt,ss_cold,ff_hot`` they read
+62.1 and 46.2 degrees at tt, 55.0 and 36.3 degrees at ff_hot, and 53.0 degrees
+both ways at ss_cold, where R_AZC is open. The model's agreement with the
+loop bench is held by the row ``model_agreement``.
+
 R_AZC's body is tied to its source, V1, so that its threshold matches the
 replica MR, whose source sits at V1's light-load level.

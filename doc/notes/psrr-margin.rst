@@ -3,9 +3,10 @@ Supply rejection margin
 
 Symptom
 -------
-With Cm of 5 pF the psrr bench read 35.6 dB at 10 kHz and 1 mA at ss_cold,
-0.6 dB above the specification's limit, and an earlier bias version gave
-34.9 dB at ff_hot.
+With Cm of 5 pF the psrr bench met the specification's limit at 10 kHz and
+1 mA at ss_cold by well under 1 dB, and an earlier bias version missed it at
+ff_hot. Those runs were plain ngspice runs of an earlier circuit and were not
+kept.
 
 Cause
 -----
@@ -16,8 +17,8 @@ capacitance from V1 to quiet nodes.
 
 Fix
 ---
-Cm was reduced to 4.5 pF. R_AZC opens above about 1 mA, so Cq no longer
-counts at the PSRR row's load. The bench then read 36.5 dB at ss_cold and
-37.3 dB at typical, and the 50 uA margin at ff_hot fell from 50.6 to 49.3
-degrees, in plain ngspice runs of the benches. The sign-off run named in the
-README, with the final bias block, reads 36.4 dB at ss_cold and 49.4 degrees.
+Cm was reduced to 4.5 pF. R_AZC is open at 1 mA (row ``razc_open``), so Cq no
+longer counts at the PSRR row's load. The change raised the 10 kHz rejection
+at ss_cold and typical and cost the 50 uA margin at ff_hot a little. R_AZC no longer opens since the robustness repairs (``cq-history.rst``); the rows
+``psrr_10k`` and ``phase_margin`` of run T in the README give the present
+figures.

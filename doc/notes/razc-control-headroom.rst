@@ -3,15 +3,16 @@ R_AZC control out of headroom
 
 Symptom
 -------
-At ss_cold (2.3 V, -40 C) and 50 uA, GR and GF sat at 18 mV. MAM carried
-0.19 uA of its 1.01 uA in triode, and the floor sink MFL was in triode at
-14 nA. R_AZC read 750 kohm, against 52 kohm at ff_hot and 60 kohm at typical.
+At ss_cold (2.3 V, -40 C) and 50 uA, GR and GF sat near VSS. MAM carried only
+part of its current in saturation, and the floor sink MFL was in triode.
+R_AZC was far above its value at ff_hot and typical, so it no longer set the
+adaptive zero there.
 
 Cause
 -----
 R_AZC's source is V1, a PMOS Vsg under VIN, and its replica MR hangs under
-MLV, another PMOS diode. Two stacked PMOS diodes need about 2.2 V at ss and
--40 C, so a 2.3 V supply leaves GR nothing, and R_AZC cannot conduct there
+MLV, another PMOS diode. Two stacked PMOS diodes need nearly the whole 2.3 V
+supply at ss and -40 C, so GR is left nothing, and R_AZC cannot conduct there
 whatever its control does.
 
 Fix
@@ -19,21 +20,48 @@ Fix
 R_AZC stays on V1 and is open at 2.3 V when cold or typical, on purpose. A
 clamp keeps the control in its intended region: MCLP (2/4 on PB) feeds MCLD,
 a 0.5/4 PMOS diode to VSS with its body on its source, and MCL (8/2 NMOS
-follower from VIN) sources current into GR once GR falls under 0.35 V to
-0.45 V. MAM and MFL then keep 259 mV and 246 mV of saturation margin at
-ss_cold, and 226 mV at tt and 2.3 V. Where R_AZC conducts the clamp carries
-at most 33 nA (ff, 105 C and 2.3 V, where R_AZC reads 57 kohm).
+follower from VIN) sources current into GR once GR falls to the clamp level.
 
-MCLD was first 1/4, with the clamp near 0.28 V. A review of the changed plan
-then found MAM at 78 mV of margin at tt and 2.3 V, where the clamp only
-begins to act, and MCLD went to 0.5/4.
+The operating bench writes every device's margin and current to
+``margins.txt`` in its run folder. MAM and MFL keep 259 mV and 246 mV of
+saturation margin at ss_cold
+(``signoff sim signoff/renlo.toml operating --corner ss_cold``), and MAM keeps
+226 mV at tt and 2.3 V (crossing tt_low of ``make crossings``). Where R_AZC
+conducts the clamp carries at most 33 nA, at ff, 105 C and 2.3 V, where
+R_AZC reads 57 kohm (crossing ff_hot_lo).
 
-R_AZC at 50 uA reads 46 to 88 kohm at tt, ff_hot and every crossing where it
-conducts (``doc/crossings.rst``); the row ``razc_window`` holds it to 30 to
-90 kohm at tt and ff_hot. A sweep of R_AZC alone in the nodal model at ff_hot
-and 50 uA, run once from Python on the earlier 2/1 R_AZC, gave 56.0 degrees at
-30 kohm, 52.3 degrees at 60 kohm and 49.7 degrees at 75 kohm. At ss_cold
-it reads 4.6 Mohm and the margin at 50 uA is 53.0 degrees with and without Cq
-(``python3 -m renlo.nodal --corner ss_cold --no-cq --core
-build/extracted/renlo_core.spice``, the nodal command of that tree, now the
-model bench's ``pm_50u_without_cq_deg``), so the loop does not rest on R_AZC there.
+MCLD was first 1/4, with a lower clamp level. A review of the changed plan
+then found MAM short of margin at tt and 2.3 V, where the clamp only begins to
+act, and MCLD went to 0.5/4.
+
+R_AZC at 50 uA (``razc_50u_kohm`` of the operating bench) reads 46 to 88 kohm
+at tt, ff_hot and every crossing where it conducts (``make crossings``,
+``doc/crossings.rst``). The row ``razc_window`` holds it to 30 to 90 kohm at
+tt and ff_hot. A sweep of R_AZC alone in the nodal model at ff_hot and 50 uA,
+run once from Python on the earlier 2/1 R_AZC, showed the margin falling as
+R_AZC rises across that window.
+
+At ss_cold and 50 uA R_AZC reads about 4.6 Gohm (``razc_50u_kohm`` of the
+ss_cold operating run above), so it is open there. The model bench gives
+53.0 degrees at 50 uA with and without Cq (``pm_50u_deg`` and
+``pm_50u_without_cq_deg`` of
+``signoff sim signoff/renlo.toml model --corner ss_cold``), so the loop does
+not rest on R_AZC there.
+
+Second fix
+----------
+The clamp above kept the control in its region but left R_AZC open at 2.3 V
+when cold, where the light-load margin is lowest, and the robustness review
+asked for R_AZC within its window there. The clamp, MLV and the SR replica
+were removed. A native follower (MNF) now sits between V1 and M7's gate, so V1
+rides one native Vgs above the level M7 needs, and MR is diode-connected on V1
+itself, so R_AZC and its replica share a source and R_AZC follows I_R rather
+than the supply. MCPS returns MR's current to V1 from a copy of the same
+mirrors. R_AZC is judged at both supply ends and every corner by the row
+``razc_window`` (``signoff sim signoff/renlo.toml operating --corner ss_cold
+--at vdd=2.3``).
+
+At 2.3 V and 10 mA at ss_cold, V1 still falls below MR's threshold, so MR
+cannot carry the floor current and MFL leaves saturation. R_AZC is open there,
+and MCPS's copy of the floor enters V1 without a return. This stands in
+``signoff/pending`` under the row ``saturation``.

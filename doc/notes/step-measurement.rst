@@ -3,9 +3,9 @@ Load-step deviation of the other sign
 
 Symptom
 -------
-At ss_cold with 2 us edges the output rebounded to 1.7437 V, 55 mV under its
-level, after the load was released. The step bench read only the dip in the
-high-load window and the peak in the low-load window, so it did not see it.
+At ss_cold with 2 us edges the output rebounded well under its level after
+the load was released. The step bench read only the dip in the high-load
+window and the peak in the low-load window, so it did not see it.
 
 Cause
 -----

@@ -1,118 +1,100 @@
 # Renlo compensation core layout
 
-# Blocks, left to right, with their instance names
-set blocks {xota renlo_ota xgain2 renlo_gain2 xcomp renlo_comp}
-set block_gap 6.0
+# Block origins: comp at the bottom left, gain2 beside it under CF's reach, the OTA above comp
+# CF overhangs gain2's lower rows, which use no metal above metal2 there. Gain2 is raised by the
+# height of comp's bleeder row, so that CF and the middle channel keep their place on its rows.
+set channel 8.0
+set raise 18.8
+set origin [dict create xcomp [list renlo_comp 0 $channel] \
+    xgain2 [list renlo_gain2 118.4 [expr {$channel + $raise}]] \
+    xota [list renlo_ota 0 [expr {$channel + $raise + 63.8}]]]
 
-# Channel tracks, top to bottom, on metal3: net and width in um
-# V1 runs at the bottom beside VSS, away from VG and VIN.
-set tracks {VIN 2.0 VG 0.8 PB 0.6 NB 0.6 VSS 2.0 V1 0.6}
-set track_space 0.8
-set channel_margin 1.5
+# Bottom channel tracks on metal3, quiet nets nearest the blocks and VSS between them and VG and VIN
+set bottom {v1 {7.0 0.5} pb {6.0 0.5} nb {5.0 0.5} vss {3.8 1.0} vg {2.5 0.8} vin {1.2 1.0}}
 
-# Core ports, each on the block pin whose column runs down to the core's edge
-set ports {VIN xgain2 VSS xota REF xota FB xota VSNS xcomp VG xgain2 NB xota}
+# Middle channel tracks between comp and the OTA, V1 nearest comp's V1 bar
+set base [expr {$channel + $raise}]
+set middle [dict create v1 [list [expr {$base + 58.8}] 0.5] nb [list [expr {$base + 59.8}] 0.5] \
+    vss [list [expr {$base + 61.0}] 0.8] vin [list [expr {$base + 62.3}] 0.8]]
 
-set pin_width 1.0
-set via_size 0.28
-set via_pad 0.06
-
-# Read a cell's outline, in um
-proc core_outline {cell} {
-    load $cell
-    select top cell
-    set bounds [box values]
-    set scale [cif scale out]
-    select clear
-    return [lmap value $bounds {expr {round($value * $scale * 1000) / 1000.0}}]
+# Pins of the drawn blocks, as their scripts noted them
+foreach {instance cell} {xota renlo_ota xgain2 renlo_gain2 xcomp renlo_comp} {
+    set pins_of($instance) $pin_x($cell)
 }
 
-# Read a cell's pins: name and x centre, for pins on its bottom edge
-proc core_pins {cell} {
-    load $cell
-    set pins {}
-    set scale [cif scale out]
-    for {set index [port first]} {$index != -1} {set index [port $index next]} {
-        set name [port $index name]
-        findlabel $name
-        lassign [box values] x1 y1 x2 y2
-        dict set pins $name [expr {round(($x1 + $x2) / 2.0 * $scale * 1000) / 1000.0}]
-    }
-    return $pins
-}
+begin renlo_core
 
-# Measure the blocks before the core is loaded
-set channel_height $channel_margin
-foreach {net width} $tracks {
-    set channel_height [expr {$channel_height + $width + $track_space}]
-}
-set channel_height [expr {$channel_height + $channel_margin}]
-
-set x 0.0
-set placed {}
-foreach {instance cell} $blocks {
-    lassign [core_outline $cell] left bottom right top
-    dict set placed $instance [list $cell $x [expr {$right - $left}] [expr {$top - $bottom}] [core_pins $cell]]
-    set x [expr {$x + $right - $left + $block_gap}]
-}
-set core_width [expr {$x - $block_gap}]
-
-load renlo_core -force
-
-# Place the blocks on the channel
-foreach {instance cell} $blocks {
-    lassign [dict get $placed $instance] cell x
-    box ${x}um ${channel_height}um ${x}um ${channel_height}um
+# Place the blocks
+dict for {instance entry} $origin {
+    lassign $entry cell x y
+    box ${x}um ${y}um ${x}um ${y}um
     getcell $cell
     identify $instance
     select clear
 }
 
-# Lay the tracks, first track nearest the blocks
-set y [expr {$channel_height - $channel_margin}]
-set track_y {}
-foreach {net width} $tracks {
-    set y [expr {$y - $width}]
-    dict set track_y $net [list $y [expr {$y + $width}]]
-    rect metal3 0 $y $core_width [expr {$y + $width}]
-    set y [expr {$y - $track_space}]
+# Pin x in the core
+proc at {instance net} {
+    global origin pins_of
+    expr {[lindex [dict get $origin $instance] 1] + [dict get $pins_of($instance) $net]}
 }
 
-# Drop each block pin to its track, or to the core's edge for a port
-foreach {instance cell} $blocks {
-    lassign [dict get $placed $instance] cell x width height pins
-    dict for {net centre} $pins {
-        set column [expr {$x + $centre}]
-        set left [expr {$column - $pin_width / 2.0}]
-        set right [expr {$column + $pin_width / 2.0}]
-        set port_here [expr {[dict exists $ports $net] && [dict get $ports $net] eq $instance}]
-        if {[dict exists $track_y $net]} {
-            lassign [dict get $track_y $net] low high
-            set bottom [expr {$port_here ? 0.0 : $low}]
-            rect metal2 $left $bottom $right $channel_height
-            set middle [expr {($low + $high) / 2.0}]
-            set half [expr {$via_size / 2.0}]
-            rect via2 [expr {$column - $half}] [expr {$middle - $half}] [expr {$column + $half}] [expr {$middle + $half}]
-        } elseif {$port_here} {
-            rect metal2 $left 0 $right $channel_height
-        } else {
-            error "renlo_core: pin $net of $instance has neither a track nor a core port"
-        }
-        if {$port_here} {
-            pin $net metal2 $left 0 $right $pin_width
-        }
-    }
+# Drop a block pin on metal2 to a track, with a via2 array there
+proc tap {instance net y from {size 0}} {
+    set x [at $instance $net]
+    route metal2 [expr {max(0.5, $size)}] $x $y $x $from
+    via 2 $x $y $size $size
+}
+
+puts "renlo_core: bottom channel"
+
+# Join comp and gain2 along the bottom channel
+set tap_size {vss 1.0 vin 1.0 vg 0.8}
+dict for {net track} $bottom {
+    lassign $track y width
+    set size [expr {[dict exists $tap_size $net] ? [dict get $tap_size $net] : 0}]
+    set left [at xcomp $net]
+    set right [at xgain2 $net]
+    route metal3 $width $left $y $right $y
+    tap xcomp $net $y $channel $size
+    tap xgain2 $net $y $base $size
+}
+
+# Ports on the bottom edge, under comp's pins
+foreach net {vin vss v1 vg nb pb bl cq vsns} {
+    set x [at xcomp $net]
+    set width [expr {$net in {vin vss} ? 1.0 : 0.5}]
+    route metal2 $width $x [expr {$width / 2.0}] $x $channel
+    pin [string toupper $net] metal2 [expr {$x - $width / 2.0}] 0 [expr {$x + $width / 2.0}] 1.0
+}
+
+puts "renlo_core: middle channel"
+
+# Join the OTA to gain2's spines along the middle channel
+set ota_bottom [lindex [dict get $origin xota] 2]
+dict for {net track} $middle {
+    lassign $track y width
+    set size [expr {$width >= 0.8 ? 0.6 : 0}]
+    set left [at xota $net]
+    set right [at xgain2 $net]
+    route metal3 $width $left $y $right $y
+    tap xota $net $y $ota_bottom $size
+    via 2 $right $y
+}
+
+# Label REF and FB on the OTA's own pins
+foreach net {ref fb} {
+    set x [at xota $net]
+    pin [string toupper $net] metal2 [expr {$x - 0.3}] $ota_bottom [expr {$x + 0.3}] [expr {$ota_bottom + 1.0}]
 }
 
 # Fix the core outline
-set top 0.0
-dict for {instance entry} $placed {
-    set top [expr {max($top, $channel_height + [lindex $entry 3])}]
+set right 0
+set top 0
+foreach instance {xcomp xgain2 xota} {
+    lassign [bounds $instance] - - x2 y2
+    set right [expr {max($right, $x2)}]
+    set top [expr {max($top, $y2)}]
 }
-set saved_units [units]
-units lambda
-box 0 0 ${core_width}um ${top}um
-property FIXED_BBOX [box values]
-units $saved_units
-select clear
-puts "renlo_core: $core_width x $top um"
+outline 0 0 $right $top
+puts "renlo_core: $right x $top um"
