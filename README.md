@@ -78,7 +78,7 @@ The core's own configuration, `signoff/renlo_core.toml`, judges the drawn core a
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| core_offset (project row), core alone, open loop | -4 to 4 mV | COREOFF | T |
+| core_offset (project row), core alone, open loop | -4 to 4 mV | 0.97 mV at tt; 1.32 mV worst (ff_hot) | T |
 | core_area (project row) | at most 30,000 um2 | 29,704 um2, 206.5 um by 143.0 um | T |
 
 The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and matches
