@@ -64,4 +64,5 @@ mirrors. R_AZC is judged at both supply ends and every corner by the row
 At 2.3 V and 10 mA at ss_cold, V1 still falls below MR's threshold, so MR
 cannot carry the floor current and MFL leaves saturation. R_AZC is open there,
 and MCPS's copy of the floor enters V1 without a return. This stands in
-``signoff/pending`` under the row ``saturation``.
+``signoff/pending`` under the row ``saturation``, with three recorded attempts
+(``doc/attempts/saturation-*.patch``).
