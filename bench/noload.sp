@@ -32,6 +32,7 @@ tran 5n $&tstop 0 20n
 let tail = time ge (tstop - 20u)
 let ripple_mv = (vecmax(v(vout) - 10*(1 - tail)) - vecmin(v(vout) + 10*(1 - tail)))*1e3
 
+* Average the supply current over the same window
 let isup = -i(vsup)
 let charge = integ(isup)
 let first = vecmax(vector(length(time))*(time lt (tstop - 20u)))

@@ -52,9 +52,9 @@ its state when V1 moves with the supply. MCPS returns MR's current to V1 from co
 so Cq's node always has a DC path to V1. When V1 falls faster than Cq's node, R_AZC conducts in reverse.
 
 The bleeder MBLM (80/2) sits in the pass cell on VOUT, the pin side of the loop probe. Its gate BL is the
-diode MBLD, fed by a hundredth of a unit (MIB) less a small copy of M_SEN's current (MSB2), so it carries
+diode MBLD, fed by a fiftieth of a unit (MIB) less a small copy of M_SEN's current (MSB2), so it carries
 about 20 uA with no load and fades out as the load rises. It keeps the pass device's transconductance,
-and with it the output pole, high enough for the no-load margin. MBLD runs at about 10 nA and MCBL, a
+and with it the output pole, high enough for the no-load margin. MBLD runs at about 20 nA and MCBL, a
 1.5 pF gate capacitor, holds BL, so the bleeder follows the load over tens of microseconds and never
 answers VG at the loop's speed.
 

@@ -60,8 +60,8 @@ EXCEPTIONS = {
 }
 
 # Devices that leave saturation on purpose at one load
-COMPARATOR = "sensed copy above I0, so MSM leaves saturation and MAD turns off, which opens R_AZC"
-BLEEDER = "sensed copy above MIB's half unit from about 40 uA, so MSB2 leaves saturation and the bleeder is off"
+COMPARATOR = "sensed copy above I0, so MSM leaves saturation and MAD turns off, which leaves R_AZC at its floor"
+BLEEDER = "sensed copy above MIB's current once the load is a few tens of microamps, so MSB2 leaves saturation and the bleeder is off"
 LOAD_EXCEPTIONS = {("renlo_core:xcomp.xmsm", "1m"): COMPARATOR, ("renlo_core:xcomp.xmsm", "10m"): COMPARATOR,
                    **{("renlo_core:xcomp.xmsb2", load): BLEEDER for load in LOADS}}
 

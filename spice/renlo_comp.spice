@@ -40,7 +40,7 @@ XRF GF GR VSS sky130_fd_pr__res_high_po W=0.35 L=300 mult=1 m=1
 XCF GF V1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * Bleeder control, slow on purpose
-* MBLD carries a hundredth of a unit less a small copy of the sensed current, and MCBL holds its gate,
+* MBLD carries a fiftieth of a unit (about 20 nA) less a small copy of the sensed current, and MCBL holds its gate,
 * so the bleeder follows the load over tens of microseconds. A bleeder that answered VG at loop speed
 * was a second output path in parallel with the pass device and cost the no-load margin when cold.
 XMIB BL PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -29,7 +29,7 @@ With the bleeder on the pin side, the crossings showed the no-load margin
 falling at -40 C, most at the fast process and 3.6 V, and a larger bleeder made
 it worse. The bleeder's gate still followed VG through the sense branch at loop
 speed, so its current was a second output path with its own lag, in parallel
-with the pass device's. The gate now runs at about 10 nA into a 1.5 pF gate
+with the pass device's. The gate now runs at about 20 nA into a 1.5 pF gate
 capacitor (MCBL), so the bleeder follows the load over tens of microseconds and
 is a fixed current at the loop's frequencies. The row ``phase_margin_light``
 and the crossings in ``doc/crossings.rst`` judge it.
