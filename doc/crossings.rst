@@ -3,8 +3,9 @@ Corner crossings
 
 The sign-off corners pair slow devices with cold, low supply and high passives, and fast devices with hot,
 high supply and low passives. ``make crossings`` runs the regulator at every other combination of process
-(ss, ff), temperature (-40 C, 105 C), supply (2.3 V, 3.6 V) and passives (low, high), and at four typical
-crossings (tt cold, tt hot, tt at 2.3 V and tt at 3.6 V). At each crossing it runs the loop with no load and
+(ss, ff), temperature (-40 C, 105 C), supply (2.3 V, 3.6 V) and passives (low, high), at typical
+transistors and passives with each supply end joined to each temperature end, and at four typical crossings
+that move one condition at a time (tt cold, tt hot, tt at 2.3 V and tt at 3.6 V). At each crossing it runs the loop with no load and
 at 50 uA with 20 mismatch samples (seed 1), the line step with 5 us edges at 50 uA, the load step from both
 starts and the operating bench once. It copies ``signoff/renlo.toml`` into ``build/crossings/`` with the
 crossings added as corners, runs ``signoff sim`` on each, writes every figure and every row's verdict to

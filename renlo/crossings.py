@@ -12,10 +12,14 @@ FOLDER = ROOT / "build" / "crossings"
 WORKERS = 3
 
 # Every combination of process, temperature, supply and passives that the specification's ranges allow,
-# beyond the three sign-off corners, and the typical crossings
+# beyond the three sign-off corners, typical at both ends of supply and temperature, and the typical corner
+# moved one condition at a time
 CORNERS = [
     (f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}_rc_{passives}", process, vdd, temp, passives)
     for process in ("ss", "ff") for temp in (-40, 105) for vdd in (2.3, 3.6) for passives in ("low", "high")
+] + [
+    (f"tt_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}", "tt", vdd, temp, "nom")
+    for temp in (-40, 105) for vdd in (2.3, 3.6)
 ] + [
     ("tt_cold", "tt", 3.3, -40, "nom"),
     ("tt_hot", "tt", 3.3, 105, "nom"),
@@ -112,7 +116,7 @@ def write_table(results, path, source):
             samples = re.match(rf"loop {name} iload=(\S+) mismatch: pm_deg=([-\d.e+]+)\.\.", line)
             if samples:
                 cells[f"least_{samples.group(1)}"] = float(samples.group(2))
-            if line.startswith(f"linestep {name}"):
+            if line.startswith((f"linestep {name} ", f"linestep {name}:")):
                 cells["line"], cells["cq"] = figure(line, "dev_mv"), figure(line, "cq_forward_mv")
             if line.startswith(f"step {name}:"):
                 cells["dip"], cells["peak"] = figure(line, "dip_mv"), figure(line, "peak_mv")
