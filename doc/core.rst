@@ -28,7 +28,7 @@ Circuit
 -------
 
 Stage 1 is a native NMOS pair (M1 and M2, 20/2) on a 3.5 uA tail, loaded by a PMOS mirror (M3 and M4,
-8/4). Cff, eight MIM units of Cm's size, returns the mirror node X to VSS. When the supply rises, Cff holds
+16/4). Cff, eight MIM units of Cm's size, returns the mirror node X to VSS. When the supply rises, Cff holds
 X back, so M3 and M4 see the edge as gate drive and M4 supplies the charge that Cm and Cq need to follow
 VIN. Its mirror pole also lowers the crossover at light load.
 
@@ -38,10 +38,15 @@ pull X, V1 and the tail down. MZP's keep-alive holds the comparison node at MZD'
 the assist answers at once. In regulation the copy exceeds the reference, and MBX and MBV carry equal
 standing currents that add no offset.
 
-Stage 2 is supply-referred. A native follower (MNF, 20/1 on a 1 uA sink) moves V1 up by one native Vgs
-above M7's gate, V1B. M7 (60/1) feeds a 1:4 NMOS mirror that pulls VG down against M10, an 80/0.5 diode
-that copies the pass device at 1:12.5, and MFIX, a 74/4 source of about 14 uA at typical. The gain of
+Stage 2 is supply-referred. A native follower (MNF, 40/1 on a 3 uA sink) moves V1 up by one native Vgs
+above M7's gate, V1B. M7 (120/1) feeds a 1:4 NMOS mirror that pulls VG down against M10, a 70/0.5 diode
+that copies the pass device at 1:14.3, and MFIX, a 74/4 source of about 14 uA at typical. The gain of
 stage 2 at light load is (I10 + Ifix) / I10.
+
+On a load step V1 must move as far as M7's gate needs to carry the new current, and Cm moves it only as the
+output falls. M7 is therefore wide, so that its overdrive stays small at milliamp loads, and the follower's
+3 uA keeps V1B's pole above the 10 mA crossover against M7's gate. The wide M3 and M4 keep M4 saturated at
+ff_hot and light load, where V1 sits closest to VIN.
 
 Cm (4.5 pF) runs from V1 to VSNS. Cq (4.5 pF) and R_AZC (5/1) run in series from V1 to VSS, which adds a
 zero at 1/(R_AZC Cq) at light load. R_AZC's replica MR, the same size and body, is diode-connected on V1
@@ -70,13 +75,13 @@ Each figure is from the operating bench on the extracted core at the corner's ow
 ==================================================  ============  ============  ============
 Figure                                              tt            ss_cold       ff_hot
 ==================================================  ============  ============  ============
-Least saturation margin, 50 uA, 1 mA, 10 mA (mV)    199           -119 (MFL)    116
+Least saturation margin, 50 uA, 1 mA, 10 mA (mV)    199           -38 (MFL)     124 (M4)
 R_AZC at 50 uA (kohm)                               61            81            53
-R_AZC at 1 mA (kohm)                                225           253           205
-R_AZC at 10 mA (kohm)                               225           3172          205
-Stage-2 gain at 50 uA, (I10 + Ifix) / I10           3.52          1.85          5.33
+R_AZC at 1 mA (kohm)                                225           251           205
+R_AZC at 10 mA (kohm)                               225           318           205
+Stage-2 gain at 50 uA, (I10 + Ifix) / I10           3.87          1.97          5.94
 Pass current over M_SEN's at 50 uA                  135           153           130
-Pass current over M_SEN's at 10 mA                  773           774           721
+Pass current over M_SEN's at 10 mA                  773           772           721
 Reference pull-down at the REF pin (nA)             48            30            72
 ==================================================  ============  ============  ============
 
@@ -102,15 +107,15 @@ Share at 50 uA (uA)                             tt        ss_cold   ff_hot
 ==============================================  ========  ========  ========
 Bias block                                      3.1       2.2       4.2
 Stage 1                                         5.1       3.8       6.8
-Stage 2 with its guard                          17.7      18.9      21.5
+Stage 2 with its guard                          19.2      19.3      23.8
 R_AZC control, sense and bleeder control        4.1       2.7       5.8
 Divider                                         5.0       4.6       5.6
-Iq bench at 2.3 V                               40.4      47.3      45.8
-Iq bench at 3.3 V                               39.4
-Iq bench at 3.6 V                               38.6      44.4      44.4
+Iq bench at 2.3 V                               41.5      47.7      47.7
+Iq bench at 3.3 V                               40.9
+Iq bench at 3.6 V                               40.2      45.4      46.7
 ==============================================  ========  ========  ========
 
-The worst case, 47.3 uA at ss_cold and 2.3 V, leaves 2.7 uA under the 50 uA of the row
+The worst case, 47.7 uA at ss_cold and at ff_hot with 2.3 V, leaves 2.3 uA under the 50 uA of the row
 ``quiescent_corners``.
 
 Layout

@@ -433,6 +433,12 @@ findings. Figures come from run T (``make signoff``, build/signoff/renlo) unless
        the schematic it still missed with no load at ss_cold, and three attempts made there are
        recorded (``doc/attempts``); the crossings show the same spread (``doc/crossings.rst``).
      - phase_margin_mismatch; crossings outside CI
+   * - R6
+     - Load step at 2.3 V and 105 C: 338.6 mV at tt.
+     - serious
+     - M7 120/1 on a 3 uA follower, M10 at 1:14.3, M3 and M4 16/4
+       (``doc/notes/hot-low-supply-step.rst``).
+     - step_dip_hot_low; crossings
 
 .. list-table:: Findings of the review
    :header-rows: 1

@@ -25,7 +25,9 @@ bars and clear of its gate via. ``renlo_gain2`` is raised by the height of the b
 so that CF overhangs the same rows as before and the middle channel meets its spines at the same
 height. The space under gain2 is left empty.
 
-The bounding box is 206.5 um by 143.0 um, 29,704 um2 (row ``core_area``, at most 30,000 um2).
+The bounding box is 206.5 um by 143.0 um, 29,531 um2 (row ``core_area``, at most 30,000 um2, run T). M7's
+nine fingers are 13.3 um tall and MFIX's five are 14.8 um, so that gain2's PMOS row keeps the core under
+that area.
 
 Current density
 ---------------
@@ -36,20 +38,13 @@ The limits are the kit's average-current figures at a junction temperature of 90
 2.8 mA/um for metal1 and metal2, 6.8 mA/um for metal3, 0.29 mA for each via1 cut and 0.48 mA for
 each via2 cut.
 
-The currents come from the operating bench on the extracted core, run at each corner as
-
-.. code-block:: sh
-
-   signoff sim signoff/renlo.toml operating --corner tt --out build/layout_op_tt
-   signoff sim signoff/renlo.toml operating --corner ss_cold --out build/layout_op_ss_cold
-   signoff sim signoff/renlo.toml operating --corner ff_hot --out build/layout_op_ff_hot
-
-Each run writes ``id_uA`` for every device at loads of 50 uA, 1 mA and 10 mA, at the corner's own
-supply and at 2.3 V and 3.6 V, in ``spec/operating/<run>/margins.txt`` under its folder. The
-table gives the sum of the devices that share each path, worst over the nine runs and three loads.
-Every path is worst at 10 mA and a 2.3 V supply, where the stage-2 mirror carries the most
-current. The N8 lane is worst in the run ``ss_cold`` of ``build/layout_op_ss_cold`` and the other
-paths in the run ``tt_vdd_2.3`` of ``build/layout_op_tt``.
+The currents come from the operating bench on the extracted core in run T, which runs at each corner at
+the corner's own supply and at 2.3 V and 3.6 V. Each run writes ``id_uA`` for every device at loads of
+50 uA, 1 mA and 10 mA in ``build/signoff/renlo/spec/operating/<run>/margins.txt``, and
+``signoff sim signoff/renlo.toml operating --corner <corner>`` reruns it. The table gives the sum of the
+devices that share each path, worst over the nine runs and three loads. Every path is worst at 10 mA and a
+2.3 V supply, where the stage-2 mirror carries the most current. The N8 lane is worst in the run
+``ss_cold`` and the other paths in the run ``tt_vdd_2.3``.
 
 .. list-table::
    :header-rows: 1
@@ -62,25 +57,25 @@ paths in the run ``tt_vdd_2.3`` of ``build/layout_op_tt``.
      - Ten 12.5 um source bars on metal2, 0.6 um leads with 4 via1 cuts each, a 1.0 um metal1
        track, 9 via1 cuts onto a 1.2 um metal2 spine, 4 via2 cuts onto a 1.0 um metal3 core track,
        a 1.0 um metal2 port drop
-     - 1.32 mA (M8 0.27 mA, M9 1.05 mA)
+     - 1.16 mA (M8 0.23 mA, M9 0.92 mA)
      - 1.9 mA (4 via2 cuts)
    * - VG lane, M9 drains to M10 and MFIX
      - Eight 0.6 um M9 leads with 4 via1 cuts each, 1.0 um leads with 9 via1 cuts from M10, MFIX
        and MGV, 1.0 um metal1 tracks, a 1.0 um metal2 spine with 9 via1 cuts at each track
-     - 1.05 mA (M9)
+     - 0.92 mA (M9)
      - 2.6 mA (9 via1 cuts)
    * - VIN to M10, M7 and MFIX
      - 0.6 um source leads with 4 via1 cuts each, a 1.0 um metal1 track, 9 via1 cuts onto a
        1.2 um metal2 spine, 4 via2 cuts onto a 1.0 um metal3 core track, a 1.0 um metal2 port drop
-     - 1.04 mA in M10's lead, 1.32 mA for gain2, 1.34 mA for the core at the port
+     - 0.91 mA in M10's lead, 1.16 mA for gain2, 1.18 mA for the core at the port
      - 1.16 mA (M10's 4 via1 cuts), 1.9 mA (4 via2 cuts)
    * - N8 lane, M7 drain to the two M8 units
      - A 0.6 um M7 lead, a 0.6 um metal1 track, 4 via1 cuts onto a 0.5 um metal2 spine and 4 off
        it onto a 0.5 um metal1 track, 0.4 um M8 leads with one via1 cut each
-     - 0.27 mA (M7), 0.13 mA in each M8 lead
+     - 0.23 mA (M7), 0.12 mA in each M8 lead
      - 0.29 mA (one via1 cut in each M8 lead)
 
-No path is over its limit. M10's source lead is the closest, at 90 % of its four via1 cuts. Every
+No path is over its limit. M10's source lead is the closest, at 79 % of its four via1 cuts. Every
 other path carries less than 20 uA.
 
 Matching
@@ -187,20 +182,20 @@ bounds the effect from the other side. Every margin stays above the 45 degrees o
      - 1 mA
      - 10 mA
    * - tt
-     - 73.0, 70.6
-     - 78.0, 75.9
-     - 82.8, 81.6
-     - 72.3, 72.4
-     - 57.5, 57.7
+     - 71.9, 70.0
+     - 76.4, 75.0
+     - 80.7, 80.0
+     - 72.5, 72.6
+     - 52.4, 52.5
    * - ss_cold
-     - 68.7, 65.8
-     - 76.8, 73.9
-     - 85.1, 83.2
-     - 76.8, 76.8
-     - 69.9, 70.0
+     - 72.1, 69.3
+     - 79.5, 76.8
+     - 86.0, 84.4
+     - 77.0, 77.1
+     - 64.0, 64.1
    * - ff_hot
-     - 64.6, 62.6
-     - 70.5, 68.6
-     - 76.5, 75.3
-     - 70.6, 70.7
-     - 56.6, 56.8
+     - 60.8, 59.2
+     - 66.7, 65.6
+     - 72.6, 72.1
+     - 70.1, 70.3
+     - 50.6, 50.7

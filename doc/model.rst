@@ -73,9 +73,9 @@ extracted core of run T (``signoff sim signoff/renlo.toml model --corner <corner
 ======== ============ ================ ===========
 Corner   PM, model    PM, transistors  Error
 ======== ============ ================ ===========
-tt       71.86 deg    72.35 deg        0.49 deg
-ss_cold  76.02 deg    76.78 deg        0.76 deg
-ff_hot   70.11 deg    70.66 deg        0.54 deg
+tt       72.04 deg    72.53 deg        0.49 deg
+ss_cold  76.41 deg    77.03 deg        0.62 deg
+ff_hot   69.61 deg    70.16 deg        0.56 deg
 ======== ============ ================ ===========
 
 Poles, zero and margin at each load
@@ -83,26 +83,26 @@ Poles, zero and margin at each load
 
 The table follows Table II of Yang, Huang and Chen, High-PSR-Bandwidth Capacitor-Free LDO Regulator with
 50 uA Minimized Load Current Requirement, from the same runs. R_AZC's floor keeps it near 200 kohm at heavy
-load, so the MQ pole and the AZC zero form a doublet near 0.15 MHz that nearly cancels.
+load, so the MQ pole and the AZC zero form a doublet near 0.1 to 0.2 MHz that nearly cancels.
 
 ======== ===== ========== ========== ========== ========== ======= ======== ===========
 Corner   Load  P_don      P_MQ       Z_AZC      Pair f_n   Pair Q  PM       R_AZC
 ======== ===== ========== ========== ========== ========== ======= ======== ===========
-tt       50u   70.3 Hz    394 kHz    551 kHz    2.47 MHz   0.51    82.4     60.9 kohm
-tt       1m    70.8 Hz    147 kHz    147 kHz    12.7 MHz   0.59    71.9     225 kohm
-tt       10m   112 Hz     152 kHz    147 kHz    22.1 MHz   0.96    56.8     225 kohm
-ss_cold  50u   79.2 Hz    261 kHz    365 kHz    5.83 MHz   0.57    84.2     80.9 kohm
-ss_cold  1m    123 Hz     119 kHz    117 kHz    10.5 MHz   0.50    76.0     253 kohm
-ss_cold  10m   892 Hz     10.6 kHz   9.32 kHz   19.2 MHz   0.84    68.7     3.17 Mohm
-ff_hot   50u   149 Hz     530 kHz    710 kHz    3.68 MHz   0.75    76.6     52.6 kohm
-ff_hot   1m    142 Hz     181 kHz    181 kHz    12.7 MHz   0.62    70.1     205 kohm
-ff_hot   10m   165 Hz     187 kHz    181 kHz    23.5 MHz   0.98    55.8     205 kohm
+tt       50u   78.3 Hz    413 kHz    541 kHz    2.64 MHz   0.50    80.4     60.9 kohm
+tt       1m    65.5 Hz    147 kHz    147 kHz    16.5 MHz   0.57    72.0     225 kohm
+tt       10m   80.8 Hz    150 kHz    147 kHz    35.6 MHz   1.06    51.6     225 kohm
+ss_cold  50u   44.0 Hz    297 kHz    367 kHz    5.79 MHz   0.59    85.2     80.5 kohm
+ss_cold  1m    82.8 Hz    120 kHz    118 kHz    17.9 MHz   0.51    76.4     251 kohm
+ss_cold  10m   1.36 kHz   100 kHz    93.0 kHz   31.8 MHz   0.88    62.8     318 kohm
+ff_hot   50u   177 Hz     556 kHz    703 kHz    3.51 MHz   0.82    72.7     52.6 kohm
+ff_hot   1m    136 Hz     181 kHz    181 kHz    15.2 MHz   0.62    69.6     205 kohm
+ff_hot   10m   124 Hz     185 kHz    181 kHz    36.5 MHz   1.12    49.8     205 kohm
 ======== ===== ========== ========== ========== ========== ======= ======== ===========
 
 At ss_cold and 50 uA the opened loop holds one right-half-plane pole, from the local loop of the sense
 branch through MAM2 and MCPS back into V1; the closed loop is stable, with the margin above.
-``pm_50u_without_cq_deg`` is the 50 uA margin with the Cq branch removed from the matrix: 64.1 degrees at
-tt, 70.0 at ss_cold and 55.0 at ff_hot, so Cq carries 14 to 22 degrees there.
+``pm_50u_without_cq_deg`` is the 50 uA margin with the Cq branch removed from the matrix: 62.1 degrees at
+tt, 70.9 at ss_cold and 51.1 at ff_hot, so Cq carries 14 to 22 degrees there.
 
 The project row ``model_phase_margin`` holds the model's 50 uA margin to at least 45 degrees at every
 corner. The planted fault ``tests/faults/cm_one_unit.patch`` draws Cm as one unit in the schematic and the
@@ -120,25 +120,25 @@ the current that MR takes from V1 against the copy that MCPS returns.
 Figure (model bench, run T)                       tt         ss_cold    ff_hot
 ================================================ ========== ========== ==========
 Input offset, pair thresholds, 3 sigma (mV)       4.03       4.03       4.03
-Input offset, mirror thresholds, 3 sigma (mV)     3.01       2.95       3.04
+Input offset, mirror thresholds, 3 sigma (mV)     2.88       2.77       2.93
 Input offset, R_AZC replica's return, 3 sigma     0.50       0.48       0.52
-Input offset, total, 3 sigma (mV)                 5.05       5.01       5.07
+Input offset, total, 3 sigma (mV)                 4.97       4.91       5.01
 Divider mismatch at the output, 3 sigma (mV)      3.43       3.42       3.43
-Load regulation 50 uA to 10 mA, model (mV)        5.22       3.41       10.12
-Load regulation, operating points (mV)            3.43       9.89       6.58
-Line regulation 2.3 V to 3.6 V, model (mV)        1.26       5.17       2.18
-Line regulation, operating points (mV)            1.33       1.24       1.94
+Load regulation 50 uA to 10 mA, model (mV)        5.11       3.94       10.64
+Load regulation, operating points (mV)            3.20       3.54       6.60
+Line regulation 2.3 V to 3.6 V, model (mV)        1.35       2.74       2.35
+Line regulation, operating points (mV)            1.41       1.21       2.09
 Reference pull-down (nA)                          48         30         72
-Total error (mV)                                  21.7       24.4       28.0
-Total error against 1.8 V (%)                     1.21       1.35       1.55
+Total error (mV)                                  21.9       21.9       29.0
+Total error against 1.8 V (%)                     1.22       1.22       1.61
 ================================================ ========== ========== ==========
 
-The offset budget is within the specification's 12 mV, and the offset bench's 20 samples give -4.7 mV to
-7.4 mV (mean -/+ 3 sigma, run T). The total error is the systematic error plus the load and line spread and
+The offset budget is within the specification's 12 mV, and the offset bench's 20 samples give -5.1 mV to
+6.5 mV (mean -/+ 3 sigma, run T). The total error is the systematic error plus the load and line spread and
 3 sigma of the offset (times 3) and of the divider, against the 3 % window of 54 mV. The model's load and
-line figures differ from the operating points' by up to a few millivolts, most at ss_cold, where the
-bleeder fades over the 50 uA point and the output resistance at 50 uA reads negative in the small-signal
-network.
+line figures differ from the operating points' by up to 4 mV, most in load regulation at ff_hot. At ss_cold
+the bleeder fades over the 50 uA point, and the output resistance at 50 uA reads negative in the
+small-signal network.
 
 Noise
 -----
@@ -149,9 +149,9 @@ each contribution by its schematic device, adding the extraction's fingers in po
 ======== ============ ================================================================
 Corner   Total        Largest three
 ======== ============ ================================================================
-tt       60.0 uVrms   M2 28.6 uV (22.7 %), M1 28.5 uV (22.5 %), reference resistor 17.4 uV (8.4 %)
-ss_cold  54.0 uVrms   M2 25.0 uV (21.4 %), M1 24.9 uV (21.3 %), reference resistor 15.4 uV (8.1 %)
-ff_hot   65.6 uVrms   M2 32.1 uV (23.9 %), M1 32.0 uV (23.7 %), reference resistor 19.5 uV (8.8 %)
+tt       59.4 uVrms   M2 28.5 uV (23.0 %), M1 28.4 uV (22.9 %), reference resistor 17.3 uV (8.5 %)
+ss_cold  53.3 uVrms   M2 25.0 uV (21.9 %), M1 24.9 uV (21.7 %), reference resistor 15.3 uV (8.2 %)
+ff_hot   65.2 uVrms   M2 32.0 uV (24.1 %), M1 31.9 uV (23.9 %), reference resistor 19.4 uV (8.9 %)
 ======== ============ ================================================================
 
 The 20 kohm reference source is the bench's, not Renlo's, so your own reference sets that share.

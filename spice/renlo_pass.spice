@@ -2,7 +2,7 @@
 
 .subckt renlo_pass VIN VSS VG VOUT BL
 
-* Pass PMOS, 12.5 times M10
+* Pass PMOS, 14.3 times M10
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
 
 * Bleeder, about 1900 times BL's diode

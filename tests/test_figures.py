@@ -90,6 +90,20 @@ def test_missing_raw_file_fails(tmp_path, capsys, folder):
     assert not (tmp_path / "out").exists()
 
 
+# A row's run at another supply and temperature is not taken for the corner's curves
+def test_corner_run_is_taken_over_a_crossing(tmp_path):
+    run = run_folder(tmp_path)
+    for name in ("tt", "tt_temp_105_vdd_2.3"):
+        folder = run / "spec" / "step" / name
+        folder.mkdir(parents=True)
+        (folder / "step.raw").write_text(name)
+    path, parameters = plot.bench_folder(run, "step", "step.raw")
+    print(path, parameters)
+    assert path.parent.name == "tt" and parameters == {}
+    path, parameters = plot.bench_folder(run, "step", "step.raw", {"temp": "105", "vdd": "2.3"})
+    assert path.parent.name == "tt_temp_105_vdd_2.3"
+
+
 def test_missing_records_fail(tmp_path, capsys):
     records = tmp_path / "records"
     records.mkdir()

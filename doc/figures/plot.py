@@ -287,8 +287,12 @@ def bench_folder(run, bench, raw, want=None):
     if base.is_dir():
         for folder in sorted(base.iterdir()):
             parameters = folder_parameters(folder.name)
-            if parameters is not None and all(parameters.get(key) == value for key, value in want.items()):
-                matches.append((folder, parameters))
+            if parameters is None or any(parameters.get(key) != value for key, value in want.items()):
+                continue
+            # Skip runs at another supply or temperature, such as a row's crossing of the corner
+            if any(key in parameters and key not in want for key in ("vdd", "temp")):
+                continue
+            matches.append((folder, parameters))
     if not matches:
         asked = " ".join(f"{key}={value}" for key, value in want.items())
         raise FigureError(f"missing input {pattern}: no {CORNER} run of bench {bench} {asked}".rstrip())

@@ -106,7 +106,7 @@ case. The four units take 2,250 um2 of plate. The upper left of the present
 outline, above renlo_ota and renlo_gain2, held no device and looked large
 enough for them. Cff was later adopted with eight units, drawn over the OTA,
 to fix the supply edges (``line-step.rst``); PSRR at 10 kHz and 1 mA is now at
-least 39.2 dB (row ``psrr_10k``, run T).
+least 40.0 dB (row ``psrr_10k``, run T).
 
 The band above 0 dB stays. Cff supplies Cm's current only below the mirror
 pole, and the band is set by the loop's bandwidth against the 300 pF. Since

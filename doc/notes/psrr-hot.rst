@@ -22,5 +22,5 @@ and MR are 5/1 to keep R_AZC inside the row ``razc_window`` at 50 uA where it
 conducts. The first of the three cases is the crossing ss_hot of
 ``make crossings``. The robustness repairs then gave Cq's node a DC path, so
 R_AZC no longer opens at 1 mA (``cq-history.rst``), and Cff now carries Cq's
-supply current; PSRR at 10 kHz and 1 mA is at least 39.2 dB (row
+supply current; PSRR at 10 kHz and 1 mA is at least 40.0 dB (row
 ``psrr_10k``, run T).

@@ -49,8 +49,8 @@ that current, times three, is the overshoot.
 DB is now released slowly. MGP5, a weak 0.42/8 PMOS on PB, charges CDB (a
 12 um by 12 um MIM to VSS) once D falls, so MGU and MGV let go of V1 and VG
 some microseconds after NB is up, after the fastest ramp of the rows has
-ended. With Cff in place the overshoot is at most 62.8 mV and the start-up
-time at most 14.7 us against 150 mV and 50 us (rows ``startup_peak`` and
+ended. With Cff in place the overshoot is at most 54.0 mV and the start-up
+time at most 15.0 us against 150 mV and 50 us (rows ``startup_peak`` and
 ``startup_time``, run T in the README). Other ramps can be run with
 ``signoff sim signoff/renlo.toml startup --corner tt,ss_cold,ff_hot --at
 iload=50u,10m --at tramp=3u,30u,100u``. A slower ramp

@@ -4,13 +4,13 @@ begin renlo_gain2
 
 # Sizes: device, W, L, fingers, units
 set sizes {
-    mnf   {nfet_05v0_nvt   20   1   2 1}
-    mnfs  {nfet_g5v0d10v5  2    4   1 1}
-    m7    {pfet_g5v0d10v5  60   1   6 1}
+    mnf   {nfet_05v0_nvt   40   1   4 1}
+    mnfs  {nfet_g5v0d10v5  6    4   2 1}
+    m7    {pfet_g5v0d10v5  120  1   9 1}
     m8    {nfet_g5v0d10v5  25   1   1 2}
     m9    {nfet_g5v0d10v5  100  1   1 8}
-    m10   {pfet_g5v0d10v5  80   0.5 8 1}
-    mfix  {pfet_g5v0d10v5  74   4   6 1}
+    m10   {pfet_g5v0d10v5  70   0.5 7 1}
+    mfix  {pfet_g5v0d10v5  74   4   5 1}
     mpb   {pfet_g5v0d10v5  8    4   1 1}
     mnb   {nfet_g5v0d10v5  2    4   1 1}
     mgp1  {pfet_g5v0d10v5  0.42 20  1 1}

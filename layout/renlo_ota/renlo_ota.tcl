@@ -7,9 +7,9 @@ set sizes {
     m1    {nfet_05v0_nvt   20   2   1 2}
     m2    {nfet_05v0_nvt   20   2   1 2}
     mt    {nfet_g5v0d10v5  7    4   1 1}
-    m3    {pfet_g5v0d10v5  8    4   1 2}
-    m4    {pfet_g5v0d10v5  8    4   1 2}
-    msb   {pfet_g5v0d10v5  8    4   1 1}
+    m3    {pfet_g5v0d10v5  16   4   1 2}
+    m4    {pfet_g5v0d10v5  16   4   1 2}
+    msb   {pfet_g5v0d10v5  16   4   2 1}
     mz    {nfet_g5v0d10v5  1    4   1 1}
     mzp   {nfet_g5v0d10v5  1.68 4   1 1}
     mzd   {pfet_g5v0d10v5  2    1   1 1}

@@ -19,9 +19,9 @@ Renlo is a capacitor-free, three-stage low-dropout regulator for the always-on d
 Every figure below comes from the whole regulator with the compensation core drawn and extracted
 (capacitance only), and the bias block, the pass device and the divider as schematic transistors with
 junction areas and estimated wire loads, unless its Source column says otherwise. Run T is the sign-off of
-2026-12-24, `make signoff`, which runs `signoff run signoff/renlo.toml` (run folder `build/signoff/renlo`)
+2026-12-25, `make signoff`, which runs `signoff run signoff/renlo.toml` (run folder `build/signoff/renlo`)
 and `signoff run signoff/renlo_core.toml` (run folder `build/signoff/renlo_core`). Run R is `make records`,
-the model's long records, and run X is `make crossings CROSSINGS_FLAGS=--schematic` (`doc/crossings.rst`).
+the model's long records, and run X is `make crossings` on the extracted core (`doc/crossings.rst`).
 Worst is over every corner, load and supply that the row asks for, and mismatch rows give mean -/+ 3 sigma
 of 20 fixed-seed samples. A project row is one that this project added to the specification's rows. The
 report of `signoff run signoff/renlo.toml` calls its rows "met on the schematic", because the bias block,
@@ -33,53 +33,54 @@ the datasheet, `doc/datasheet.md`, lists the same rows. The rows not met stand i
 | Row | Limit | Typical | Worst (where) | Source | Run |
 |---|---|---|---|---|---|
 | regulates_tt | 1.746 to 1.854 V | 1.8 V | 1.8 V (tt iload=1m tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| regulates | 1.746 to 1.854 V | 1.798 to 1.802 V | 1.79 V (ss_cold iload=10m tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| startup_time | at most 50 us | 2.7 to 12.61 us | 14.7 us (ss_cold iload=50u tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| startup_peak | at most 150 mV | 11.75 to 54.49 mV | 62.83 mV (ff_hot iload=50u tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| phase_margin | at least 45 deg | 57.53 to 86.02 deg | 56.63 deg (ff_hot iload=10m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| gain_margin | at least 10 dB | 19.12 to 24.21 dB | 16.54 dB (ff_hot iload=50u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| step_dip | at most 300 mV | 253.6 mV | 292.5 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| step_peak | at most 300 mV | 177.4 mV | 181 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| step_recover_up | at most 10 us | 2.47 us | 2.69 us (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| step_recover_down | at most 10 us | 4.95 us | 7.5 us (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| psrr_10k | at least 35 dB | 42.18 dB | 39.24 dB (ss_cold iload=1m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| psrr_1meg (stretch) | at least 20 dB | -2.669 dB | -2.891 dB (ss_cold iload=1m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| vout_low | at least 1.746 V | 1.777 V | 1.773 V (ss_cold vdd=2.3, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| vout_high | at most 1.854 V | 1.823 V | 1.826 V (ff_hot vdd=3.6, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| input_offset | -12 to 12 mV | -4.697 to 6.862 mV | 7.418 mV (ff_hot, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| low_supply | at most 2 % | 0.2369 % | 0.5282 % (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| quiescent | at most 50 uA | 39.38 uA | 39.38 uA (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| model_agreement | at most 6 deg | 0.4893 deg | 0.4893 deg (tt) | model | T |
-| output_noise (stretch) | at most 250 uV | 59.97 uV | 59.97 uV (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| vsns_open (project row) | at most 1.95 V | 1.847 V | 1.847 V (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| regulates | 1.746 to 1.854 V | 1.799 to 1.802 V | 1.805 V (ff_hot iload=50u tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| startup_time | at most 50 us | 2.5 to 12.44 us | 15.02 us (ss_cold iload=50u tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| startup_peak | at most 150 mV | 13.33 to 47.39 mV | 54.05 mV (ss_cold iload=50u tramp=10u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| phase_margin | at least 45 deg | 52.39 to 83.75 deg | 50.57 deg (ff_hot iload=10m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| gain_margin | at least 10 dB | 16.77 to 19.08 dB | 15.02 dB (ff_hot iload=10m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| step_dip | at most 300 mV | 201.9 mV | 211.8 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| step_peak | at most 300 mV | 151.1 mV | 159.1 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| step_recover_up | at most 10 us | 2.31 us | 2.41 us (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| step_recover_down | at most 10 us | 4.53 us | 5.828 us (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| psrr_10k | at least 35 dB | 42.28 dB | 40.03 dB (ss_cold iload=1m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| psrr_1meg (stretch) | at least 20 dB | -2.557 dB | -2.766 dB (ss_cold iload=1m) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| vout_low | at least 1.746 V | 1.78 V | 1.778 V (ff_hot vdd=2.3, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| vout_high | at most 1.854 V | 1.822 V | 1.825 V (ff_hot vdd=3.6, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| input_offset | -12 to 12 mV | -4.691 to 5.942 mV | 6.514 mV (ff_hot, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| low_supply | at most 2 % | 0.07888 % | 0.182 % (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| quiescent | at most 50 uA | 40.89 uA | 40.89 uA (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| model_agreement | at most 6 deg | 0.4911 deg | 0.4911 deg (tt) | model | T |
+| output_noise (stretch) | at most 250 uV | 59.42 uV | 59.42 uV (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| vsns_open (project row) | at most 1.95 V | 1.848 V | 1.848 V (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
 | bias_start (project row) | at least 0.5 uA | 0.9795 uA | 0.7106 uA (ss_cold tramp=1m) | schematic renlo_bias | T |
-| saturation (project row) | at least 100 mV | 198.7 mV | -118.8 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| razc_window (project row) | 30 to 90 kohm | 60.5 to 63.4 kohm | 80.86 kohm (ss_cold vdd=2.3) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| razc_open (project row) | at least 10000 kohm | 224.6 kohm | 204.8 kohm (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| quiescent_corners (project row) | at most 50 uA | 38.65 to 40.38 uA | 47.31 uA (ss_cold vdd=2.3) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| phase_margin_mismatch (project row) | at least 45 deg | 56.56 deg | 43.05 deg (ss_cold iload=0, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| model_phase_margin (project row) | at least 45 deg | 82.43 deg | 76.57 deg (ff_hot) | model | T |
-| line_step (project row) | at most 150 mV | 95.23 to 112.9 mV | 130.8 mV (ss_cold iload=50u tedge=5u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| line_step_fast (project row, stretch) | at most 150 mV | 469.5 to 1688 mV | 2446 mV (ss_cold iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| phase_margin_light (project row) | at least 45 deg | 73.05 to 77.99 deg | 64.64 deg (ff_hot iload=0) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| line_overshoot (project row) | at most 1.95 V | 2.073 to 2.269 V | 2.295 V (ss_cold iload=0 tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| line_undershoot (project row) | at least 1.62 V | 0.106 to 1.47 V | -0.6558 V (ss_cold iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| cq_forward (project row) | at most 300 mV | 77.83 to 250.3 mV | 266.6 mV (ff_hot iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| cq_forward_step (project row) | at most 300 mV | 74.21 mV | 81.06 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| noload_ripple (project row) | at most 2 mV | 2.499e-05 mV | 2.77e-05 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| noload_current (project row) | at most 75 uA | 62.51 uA | 68.73 uA (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| sequence_line (project row) | at most 150 mV | 83.12 mV | 85.72 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| sequence_load (project row) | at most 300 mV | 246.3 mV | 249.1 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| cq_forward_sequence (project row) | at most 300 mV | 72.04 mV | 72.04 mV (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
-| ground_current (project row) | at most 1500 uA | 1013 uA | 1339 uA (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| saturation (project row) | at least 100 mV | 198.9 mV | -38.15 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| razc_window (project row) | 30 to 90 kohm | 60.48 to 63.29 kohm | 80.54 kohm (ss_cold vdd=2.3) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| razc_open (project row) | at least 10000 kohm | 224.6 kohm | 204.7 kohm (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| quiescent_corners (project row) | at most 50 uA | 40.24 to 41.48 uA | 47.69 uA (ff_hot vdd=2.3) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| step_dip_hot_low (project row) | at most 300 mV | 267.7 mV | 295.1 mV (ss_cold temp=105 vdd=2.3) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| phase_margin_mismatch (project row) | at least 45 deg | 59.73 deg | 48.93 deg (ss_cold iload=0, 3sigma of 20 samples) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| model_phase_margin (project row) | at least 45 deg | 80.38 deg | 72.71 deg (ff_hot) | model | T |
+| line_step (project row) | at most 150 mV | 89.93 to 109.5 mV | 129.3 mV (ss_cold iload=50u tedge=5u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| line_step_fast (project row, stretch) | at most 150 mV | 476.5 to 1683 mV | 2452 mV (ss_cold iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| phase_margin_light (project row) | at least 45 deg | 71.91 to 76.42 deg | 60.84 deg (ff_hot iload=0) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| line_overshoot (project row) | at most 1.95 V | 2.112 to 2.277 V | 2.296 V (ss_cold iload=0 tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| line_undershoot (project row) | at least 1.62 V | 0.1146 to 1.474 V | -0.655 V (ss_cold iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| cq_forward (project row) | at most 300 mV | 79.4 to 249.2 mV | 263.8 mV (ff_hot iload=10m tedge=1u) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| cq_forward_step (project row) | at most 300 mV | 66.11 mV | 70.75 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| noload_ripple (project row) | at most 2 mV | 1.843e-06 mV | 4.666e-05 mV (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| noload_current (project row) | at most 75 uA | 64.26 uA | 71.22 uA (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| sequence_line (project row) | at most 150 mV | 64.43 mV | 65.67 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| sequence_load (project row) | at most 300 mV | 197.9 mV | 207.1 mV (ff_hot) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| cq_forward_sequence (project row) | at most 300 mV | 64.34 mV | 64.34 mV (tt) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
+| ground_current (project row) | at most 1500 uA | 893.3 uA | 1182 uA (ss_cold) | extracted renlo_core (C) + schematic renlo_pass, renlo_bias, renlo_divider | T |
 <!-- end of results -->
 
 The core's own configuration, `signoff/renlo_core.toml`, judges the drawn core alone in run T:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| core_offset (project row), core alone, open loop | -4 to 4 mV | 0.97 mV at tt; 1.32 mV worst (ff_hot) | T |
-| core_area (project row) | at most 30,000 um2 | 29,704 um2, 206.5 um by 143.0 um | T |
+| core_offset (project row), core alone, open loop | -4 to 4 mV | 1.10 mV at tt; 1.52 mV worst (ff_hot) | T |
+| core_area (project row) | at most 30,000 um2 | 29,531 um2, 206.5 um by 143.0 um | T |
 
 The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and matches
 `build/netlist/renlo_core.spice` in LVS (run T). The planted faults are caught in run T:
