@@ -56,7 +56,10 @@ Run T meets ``step_dip_hot_low`` at every corner: 267.7 mV at tt, 295.1 mV with
 slow transistors and 236.6 mV with fast ones. The dip at the sign-off corners
 fell to 212 mV at most. The worst phase margin is 50.6 degrees at ff_hot and
 10 mA, where the wider M7 raises stage 2's gain, and 60.8 degrees with no load.
-``phase_margin_mismatch`` is met at every corner.
+``phase_margin_mismatch`` is met at every corner. Among the crossings (run X,
+``doc/crossings.rst``), fast transistors with high passives at 2.3 V and 105 C
+still read 311.1 mV. Three attempts on that case met the dip but each broke
+another row, and they are recorded in ``doc/attempts/step-dip-hot-*.patch``.
 
 Tried first
 -----------

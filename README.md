@@ -91,7 +91,7 @@ the model's model_phase_margin and the loop bench's phase_margin; and `tests/fau
 which returns Cff to VIN in the schematic and the layout alike, by line_step. The model, its pole table,
 budgets and noise contributors are in `doc/model.rst`, the core's circuit and operating points in
 `doc/core.rst`, its layout in `doc/layout.rst`, the crossings in `doc/crossings.rst`, the review of the
-design in `doc/design_review.rst` and the recorded attempts on open rows in `doc/attempts/`.
+design in `doc/design_review.rst` and the recorded attempts in `doc/attempts/`.
 
 ![Layout of renlo_core](doc/layout.png)
 
