@@ -11,15 +11,19 @@ CONFIG = ROOT / "signoff" / "renlo.toml"
 FOLDER = ROOT / "build" / "crossings"
 WORKERS = 3
 
+# Name a crossing by its process and its temperature and supply ends
+def end_name(process, vdd, temp):
+    return f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}"
+
+
 # Every combination of process, temperature, supply and passives that the specification's ranges allow,
 # beyond the three sign-off corners, typical at both ends of supply and temperature, and the typical corner
 # moved one condition at a time
 CORNERS = [
-    (f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}_rc_{passives}", process, vdd, temp, passives)
+    (f"{end_name(process, vdd, temp)}_rc_{passives}", process, vdd, temp, passives)
     for process in ("ss", "ff") for temp in (-40, 105) for vdd in (2.3, 3.6) for passives in ("low", "high")
 ] + [
-    (f"tt_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}", "tt", vdd, temp, "nom")
-    for temp in (-40, 105) for vdd in (2.3, 3.6)
+    (end_name("tt", vdd, temp), "tt", vdd, temp, "nom") for temp in (-40, 105) for vdd in (2.3, 3.6)
 ] + [
     ("tt_cold", "tt", 3.3, -40, "nom"),
     ("tt_hot", "tt", 3.3, 105, "nom"),
@@ -74,17 +78,22 @@ def main():
     schematic = "--schematic" in sys.argv[1:]
     config = scratch_config()
 
-    # Run the crossings four at a time, each bench after the other within a crossing
-    def crossing(name):
+    # Run the crossings three at a time, each bench after the other within a crossing
+    def crossing(corner):
+        name, process, vdd, temp, passives = corner
         lines = []
         for bench, arguments in RUNS:
+            # Pin the step bench to the crossing's own supply and temperature, since the row
+            # step_dip_hot_low would otherwise add a run at 2.3 V and 105 C to every crossing
+            if bench == "step":
+                arguments = arguments + ["--at", f"vdd={vdd}", "--at", f"temp={temp}"]
             for line in run(config, bench, name, arguments, schematic):
                 progress(line)
                 lines.append(line)
         return lines
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = [line for lines in pool.map(crossing, [name for name, *_ in CORNERS]) for line in lines]
+        results = [line for lines in pool.map(crossing, CORNERS) for line in lines]
     (FOLDER / "results.txt").write_text("\n".join(results) + "\n")
     write_table(results, ROOT / "doc" / "crossings-table.rst",
                 "a run on the core's " + ("schematic" if schematic else "extraction"))
@@ -118,7 +127,7 @@ def write_table(results, path, source):
                 cells[f"least_{samples.group(1)}"] = float(samples.group(2))
             if line.startswith((f"linestep {name} ", f"linestep {name}:")):
                 cells["line"], cells["cq"] = figure(line, "dev_mv"), figure(line, "cq_forward_mv")
-            if line.startswith(f"step {name}:"):
+            if re.match(rf"step {name}( temp=\S+ vdd=\S+)?:", line):
                 cells["dip"], cells["peak"] = figure(line, "dip_mv"), figure(line, "peak_mv")
                 cells["recover"] = figure(line, "recover_down_us")
             if line.startswith(f"operating {name} vdd={vdd}:") or (line.startswith(f"operating {name}:") and "razc" not in cells):

@@ -50,7 +50,9 @@ Fix
   current lift V1 toward VIN, and these sizes keep M4 saturated at ff_hot and
   light load.
 - MFIX is drawn in five fingers and M7 in nine, so that the core stays under
-  30,000 um2.
+  30,000 um2. MNFS is drawn in two fingers of 3 um. As one finger of 6 um it
+  reached into the channel of gain2's small NMOS row, the extraction joined its
+  drain to VSS, and the loop bench found no crossover.
 
 Run T meets ``step_dip_hot_low`` at every corner: 267.7 mV at tt, 295.1 mV with
 slow transistors and 236.6 mV with fast ones. The dip at the sign-off corners
